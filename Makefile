@@ -2,7 +2,13 @@ CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OSDI := build/osdi/mems.osdi
 
-.PHONY: all bench noise test layout model datasheet clean
+# CROSSINGS
+CROSSING_CONFIG := crossings/rhimex.toml
+CROSSING_CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(CROSSING_CONFIG))
+CROSSING_BENCHES := loop frontend thd startup supply chain
+CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).status))
+
+.PHONY: all bench noise test crossings crossing-runs layout model datasheet clean
 
 all: $(OSDI)
 
@@ -23,6 +29,23 @@ test: $(OSDI)
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# each block's shortest bench at every crossing of the supply, temperature and corner ranges
+crossings: $(OSDI)
+	rm -rf build/crossings
+	$(MAKE) --no-print-directory -j3 crossing-runs
+	python3 crossings/table.py --config $(CROSSING_CONFIG) --runs build/crossings \
+		--benches $(CROSSING_BENCHES) > build/crossings.rst
+	mv build/crossings.rst doc/crossings.rst
+
+crossing-runs: $(CROSSING_RUNS)
+
+# A missed row makes signoff exit 1, so the status is kept for the table and the run goes on.
+build/crossings/%.status: $(OSDI)
+	mkdir -p $(dir $@)
+	signoff sim $(CROSSING_CONFIG) $(notdir $*) --corner $(notdir $(patsubst %/,%,$(dir $*))) -j 1 \
+		--out build/crossings/$*.out > build/crossings/$*.log 2> build/crossings/$*.err; \
+		echo $$? > $@
 
 layout model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
