@@ -6,7 +6,8 @@ OSDI := build/osdi/mems.osdi
 CROSSING_CONFIG := crossings/rhimex.toml
 CROSSING_CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(CROSSING_CONFIG))
 CROSSING_BENCHES := loop frontend thd startup supply chain
-CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).status))
+# longest bench first, so that the three slots end together
+CROSSING_RUNS := $(foreach bench,supply chain thd frontend startup loop,$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(corner)/$(bench).status))
 
 .PHONY: all bench noise test crossings crossing-runs layout model datasheet clean
 

@@ -77,3 +77,11 @@ def test_signoff_stopping_is_a_failed_run():
     assert result.returncode == 0, result.stderr
     assert "- **loop at hot did not finish:** signoff exited with 2: KeyError: corner hot" in result.stdout
     assert lines_of(result.stdout, "phase_margin_cm (deg, at least 55)") == ["85.307 met", "**run failed**"]
+
+
+def test_failed_mismatch_sample_is_shown():
+    result = table("samples")
+    assert result.returncode == 0, result.stderr
+    assert lines_of(result.stdout, "pm_dm_deg") == ["89.913", "70.5"]
+    assert lines_of(result.stdout, "pm_dm_deg, samples") == ["80.1 to 92.3", "**samples failed**"]
+    assert "- **loop at hot, mismatch samples:** 1 of 30 runs failed: ngspice: doAnalyses" in result.stdout

@@ -107,6 +107,7 @@ spring ends in antiphase around the rotor bias with exactly that current and bou
 | `make bench CORNER=slow` | chain bench: sensor model, whole channel, demodulated output per fF |
 | `make noise CORNER=fast` | front-end bench: .noise converted to zF/rtHz at 28.3 kHz |
 | `make test` | measurement tests, then `signoff run` on each configuration in signoff/, then the open items |
+| `make crossings` | each block's shortest bench at the crossings of the supply, temperature and corner ranges (crossings/rhimex.toml, outside CI), then doc/crossings.rst |
 | `make layout`, `make model`, `make datasheet` | not built yet, they stop with an error |
 
 The project needs ngspice 45, OpenVAF, the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with numpy

@@ -4,4 +4,4 @@ root. The files are committed so that the tests read fixed inputs.
 The folder crossings/ is written by hand. It holds a small configuration and run logs of
 `signoff sim` in the form that make crossings keeps (CASE/BENCH.log, .err and .status), one
 folder a test: every row met, a missed row with a figure left out, a missing log, a garbled
-figure, an ngspice error and signoff stopping with exit status 2.
+figure, an ngspice error, a failed mismatch sample and signoff stopping with exit status 2.
