@@ -72,3 +72,29 @@ The first THD run printed -200 % for the full-scale demodulation error. The refe
 ideal demodulation of the buffered signal with the clock as it is, but the demodulator crosses
 its inputs while the clock is high. The THD post script now takes ``--inverting`` for this
 demodulator, and the error reads under 0.1 %.
+
+Time step at the cold fast crossings
+------------------------------------
+
+The first run of the crossings stopped the thd bench at fast_cold (ff, bcs, 3.6 V, -40 C) with a
+time step too small at 88.35 us, inside the falling clock edge at two and a half periods, and
+ngspice named node iref. One of the 30 mismatch samples of the supply bench at ff_wcs_cold (ff,
+wcs, 3.6 V, -40 C) stopped at the same instant. No other case and no locked corner fails this
+way. The circuit is not at fault: rerun with reltol=1e-4 the same deck finishes, iref moves by
+3 uV and vbp by 0.1 mV across that edge, and the THD reads -69.3 dBc. With method=gear and
+reltol=1e-4 for every bench, the thd bench reads -68.1 dBc at fast_cold and every supply
+sample at ff_wcs_cold finishes. That option has not been applied, because it moves the THD of
+the other cases by 0.5 to 1.8 dB and every row would have to be rerun with it. The case is
+listed as pending.
+
+Noise after the demodulator at the hot bcs crossings
+----------------------------------------------------
+
+The estimate after the demodulator is worst at ss_bcs_hot (ss, bcs, 3.0 V, 85 C) with
+265.0 zF/rtHz, and reads 263.6 at fast_low_supply, both above the 250 held at the front end.
+The front end itself gives 212.7 there, because RF falls to about 3.2 MOhm with bcs rhigh at
+85 C. The fold over the odd harmonics adds 18 % (250.7) and the low-pass resistors add 86.0 in
+quadrature. The slow devices cost little (en 30.2 against 28.8 nV/rtHz with ff devices at the
+same passives), so this case tracks the fast corner. The band limit before the crossbar and the
+smaller low-pass resistors that the design review asks for must be checked at ss_bcs_hot, which
+is about 2 zF/rtHz worse than the fast corner.
