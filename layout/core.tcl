@@ -154,16 +154,22 @@ proc sources {name net} {
     for {set k 1} {$k <= $nf} {incr k 2} { hook $name $k $net }
 }
 
-# Tie the guard ring to its rail with Metal1 on the side away from the channel.
+# Tie the guard ring to its rail at both corners on the side away from the channel. The
+# stubs stay under 0.3 um so that the ring does not count as a wide line next to the gate bar.
 proc ring_to_rail {name} {
     global rail
     lassign [geometry $name] type cx cy w nf pitch x0
-    set hx [expr {$nf * $pitch / 2.0 + 0.59}]
+    set hx [expr {$nf * $pitch / 2.0 + 0.51}]
     set hy [expr {$w / 2.0 + 0.51}]
     if {$type eq "hv_nmos"} {
-        rect m1 [expr {$cx - $hx}] [expr {$cy - $hy}] [expr {$cx + $hx}] $rail(vss)
+        set y [expr {$cy - $hy}]
+        set end $rail(vss)
     } else {
-        rect m1 [expr {$cx - $hx}] [expr {$cy + $hy}] [expr {$cx + $hx}] $rail(vdd)
+        set y [expr {$cy + $hy}]
+        set end $rail(vdd)
+    }
+    foreach x [list [expr {$cx - $hx}] [expr {$cx + $hx}]] {
+        rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $end
     }
 }
 
@@ -172,7 +178,7 @@ proc ring_to_net {name net} {
     lassign [geometry $name] type cx cy w nf pitch x0
     set x [expr {$cx - $nf * $pitch / 2.0 - 0.51}]
     set y [expr {$cy - $w / 2.0 - 0.59}]
-    square m1 $x $y 0.3
+    square m1 $x $y 0.29
     drop_m4 $net $x $y
 }
 
@@ -353,7 +359,7 @@ set riser_x [expr {$res_right + 1.5}]
 
 proc strip {name cy length} {
     global res_right
-    place $name rhigh [expr {$res_right - $length / 2.0 - 0.43}] $cy w 0.5 l $length bar 0 guard 0
+    place $name rhigh [expr {$res_right - $length / 2.0 - 0.43}] $cy w 0.5 l $length bar 0 guard 0 vias 0
     select cell $name
     rotate 90
     set b [box values]
