@@ -1,8 +1,10 @@
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OSDI := build/osdi/mems.osdi
+GDS := build/gds/core.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all bench noise test layout model datasheet clean
+.PHONY: all bench noise test layout render model datasheet clean
 
 all: $(OSDI)
 
@@ -18,13 +20,31 @@ bench: $(OSDI)
 noise: $(OSDI)
 	signoff sim signoff/rhimex.toml frontend --corner $(CORNER)
 
-test: $(OSDI)
+# core drawn by the kit's generators, then the resistor layers that Magic leaves off
+$(GDS): layout/core.tcl layout/fix_resistors.py
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
+	test -s $@
+	klayout -zz -r layout/fix_resistors.py -rd gds=$@
+
+# DRC, LVS and extraction, then the loop and front end on the extracted core
+layout: $(OSDI) $(GDS)
+	signoff run signoff/core.toml
+	signoff sim signoff/rhimex.toml loop --corner typical
+	signoff sim signoff/rhimex.toml frontend --corner typical
+
+render: doc/core_layout.png
+
+doc/core_layout.png: $(GDS) layout/render.py
+	klayout -zz -r layout/render.py -rd gds=$(GDS) -rd png=$@
+
+test: $(OSDI) $(GDS)
 	python3 -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-layout model datasheet:
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 

@@ -31,27 +31,8 @@ xrfn7 rfn7 rfn8 vss rhigh w=0.5u l=151.3u b=0 m=1
 xrfn8 rfn8 rfn9 vss rhigh w=0.5u l=151.3u b=0 m=1
 xrfn9 rfn9 fbn vss rhigh w=0.5u l=151.3u b=0 m=1
 
-* NEIGHBOUR COUPLING
-* The two resistors are interdigitated, so each segment faces its antiphase twin.
-* About 0.03 fF/um over 150 um gives 5 fF a segment until extraction replaces it.
-xcouple1 rfp1 rfn1 cparasitic c=5f
-xcouple2 rfp2 rfn2 cparasitic c=5f
-xcouple3 rfp3 rfn3 cparasitic c=5f
-xcouple4 rfp4 rfn4 cparasitic c=5f
-xcouple5 rfp5 rfn5 cparasitic c=5f
-xcouple6 rfp6 rfn6 cparasitic c=5f
-xcouple7 rfp7 rfn7 cparasitic c=5f
-xcouple8 rfp8 rfn8 cparasitic c=5f
-xcouple9 rfp9 rfn9 cparasitic c=5f
-
 * FEEDBACK CAPACITORS
 xcfp inp fbp cap_cmim w=7.7u l=7.7u ; 90 fF, top plate on the quiet input
 xcfn inn fbn cap_cmim w=7.7u l=7.7u
-
-* WIRE LOADS
-xwop outp vss cparasitic c=50f
-xwon outn vss cparasitic c=50f
-xwfp fbp vss cparasitic c=50f
-xwfn fbn vss cparasitic c=50f
 
 .ends core

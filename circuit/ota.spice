@@ -29,8 +29,4 @@ xm9 outn vcn sinkn vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd
 xm10 sinkp cmc vss vss sg13_hv_nmos w=5u l=5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u ; 1.5 uA at 0.15 V overdrive, noise weight near 0.2
 xm11 sinkn cmc vss vss sg13_hv_nmos w=5u l=5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
 
-* WIRE LOADS
-xw1 foldp vss cparasitic c=20f
-xw2 foldn vss cparasitic c=20f
-
 .ends ota

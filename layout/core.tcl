@@ -1,7 +1,7 @@
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
 
-set out [expr {[info exists env(CORE_GDS)] ? $env(CORE_GDS) : "build/gds/core.gds"}]
+set out build/gds/core.gds
 file mkdir [file dirname $out]
 
 drc off
@@ -246,17 +246,24 @@ sources xota_m3 vss
 hook xota_m3 g vbn
 
 # INPUT PAIR
-# Common centroid ABBAABBA with a dummy at each end. A units are xm1a..d on inp,
-# B units xm2a..d on inn. Dummies have every terminal on vss, so LVS drops them.
+# Common centroid ABBAABBA with a dummy at each end, each unit with its gate, drain and
+# source nets. Dummies have every terminal on vss, so LVS drops them.
 set array_left $x
-foreach {name side} {dummy_l - xota_m1a p xota_m2a n xota_m2b n xota_m1b p
-                     xota_m1c p xota_m2c n xota_m2d n xota_m1d p dummy_r -} {
+foreach {name gate drain source} {
+        dummy_l   vss vss   vss
+        xota_m1a  inp foldp tail
+        xota_m2a  inn foldn tail
+        xota_m2b  inn foldn tail
+        xota_m1b  inp foldp tail
+        xota_m1c  inp foldp tail
+        xota_m2c  inn foldn tail
+        xota_m2d  inn foldn tail
+        xota_m1d  inp foldp tail
+        dummy_r   vss vss   vss} {
     next_n $name 9 1.4 4
-    switch $side {
-        p { hook $name g inp; drains $name foldp; sources $name tail }
-        n { hook $name g inn; drains $name foldn; sources $name tail }
-        - { hook $name g vss; drains $name vss; sources $name vss }
-    }
+    hook $name g $gate
+    drains $name $drain
+    sources $name $source
 }
 set array_right [expr {$x - $gap}]
 set array_centre [expr {($array_left + $array_right) / 2.0}]

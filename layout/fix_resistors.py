@@ -1,5 +1,3 @@
-import sys
-
 import pya
 
 GATPOLY = (5, 0)
@@ -12,7 +10,8 @@ POLYRES = (128, 0)
 ADDED = {"rhigh": [NSD, EXTBLOCK], "rppd": [EXTBLOCK]}
 MARGIN = 0.18
 
-path = sys.argv[1]
+# klayout -zz -r layout/fix_resistors.py -rd gds=build/gds/core.gds
+path = gds
 layout = pya.Layout()
 layout.read(path)
 index = {pair: layout.layer(*pair) for pair in (GATPOLY, NSD, EXTBLOCK, POLYRES)}

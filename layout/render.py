@@ -1,10 +1,9 @@
 import os
-import sys
 
 import pya
 
-gds, png = sys.argv[1], sys.argv[2]
-width = int(sys.argv[3]) if len(sys.argv) > 3 else 1200
+# klayout -zz -r layout/render.py -rd gds=build/gds/core.gds -rd png=doc/core_layout.png
+width = 1400
 lyp = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 view = pya.LayoutView()
