@@ -30,6 +30,8 @@ $(GDS): layout/core.tcl layout/fix_resistors.py
 # DRC, LVS and extraction, then the loop and front end on the extracted core
 layout: $(OSDI) $(GDS)
 	signoff run signoff/core.toml
+	@python3 -c "import json; f = json.load(open('build/signoff/core/report.json'))['figures']; \
+		print('core area %.0f um2, extracted wiring %.1f fF' % (f['core.area_um2'], f['core.wiring_fF']))"
 	signoff sim signoff/rhimex.toml loop --corner typical
 	signoff sim signoff/rhimex.toml frontend --corner typical
 

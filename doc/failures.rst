@@ -72,3 +72,38 @@ The first THD run printed -200 % for the full-scale demodulation error. The refe
 ideal demodulation of the buffered signal with the clock as it is, but the demodulator crosses
 its inputs while the clock is high. The THD post script now takes ``--inverting`` for this
 demodulator, and the error reads under 0.1 %.
+
+Generator vias under the risers
+-------------------------------
+
+The first drawn core matched nothing: every NMOS terminal, inp, inn, outp, outn and vbn were one
+net with the substrate. With its default via coverage the kit's MOS generator puts Via1 and a
+Metal2 strap on every diffusion stripe and over each gate bar, and the Metal2 risers of the core
+crossed those straps. The devices are now generated with ``viasrc 0 viadrn 0 viagate 0``, and
+the core script places its own vias. The gate bars are then only 0.16 um tall, so each gate via
+gets a small Metal1 patch.
+
+Resistors read back as wires
+----------------------------
+
+Before the layer fix ran, the extraction found no rhigh at all. Magic writes rhigh without nSD,
+so the GDS read back has plain poly, and each RF and CMFB resistor shorted its two nets. The
+KLayout step (layout/fix_resistors.py) now adds nSD and EXTBlock, 0.18 um around the body and
+heads of every rhigh cell, before any check reads the GDS.
+
+Guard ring as a wide line
+-------------------------
+
+KLayout's M1.e rule failed 25 times: a full-width Metal1 strap from each guard ring to its rail
+made the ring a wide line, which needs 0.22 um to the gate bar where the generator leaves
+0.21 um. Two 0.26 um stubs at the ring corners tie it to the rail instead. The rhigh generator's
+default head vias also left Metal2 pads of 0.133 um², under the 0.144 um² minimum (M2.d), so the
+strips are generated with ``vias 0``.
+
+Gain at the slow corner
+-----------------------
+
+The slow corner read 3.80 mV/fF in the front-end bench, on the schematic and on the first
+extracted core alike, which leaves no margin under the 5 % we keep below the 4.0 mV/fF limit.
+Each RF segment was shortened from 151.3 to 150.9 um. The slow corner now reads 3.78 mV/fF and
+the fast corner 1.70 mV/fF, against the 1.68 mV/fF kept above the lower limit.

@@ -53,7 +53,8 @@ proc place {name gencell cx cy args} {
 # rise to it on Metal2 from below, PMOS terminals drop to it on Metal4 from above, so the
 # two sets of risers never meet.
 
-set trackorder {vcn cmc sinkp sinkn vbn tail foldp foldn inp inn outp outn fbp fbn sense vcm vcp vbp sp rp sn rn}
+# The p and n tracks are mirrored about fbp and fbn, so each sees the same neighbours.
+set trackorder {vcn vbn cmc tail sinkp foldp inp outp fbp fbn outn inn foldn sinkn sense vcm vcp vbp sp rp rn sn}
 set track_y0 1.6
 set track_pitch 0.8
 set i 0
@@ -359,41 +360,40 @@ set prow_right $x
 # RESISTORS
 # rhigh strips run horizontally under the NMOS row, joined end to end in Metal1.
 # RFp sits above a grounded tap strip and RFn below it, each with its input end next to
-# the strip, so the antiphase segments that swing most are the farthest apart.
+# the strip, so the antiphase segments that swing most are the farthest apart. Their
+# risers rise on the right, mirrored about the inputs, and the CMFB resistors rise on the
+# left, away from the feedback net.
 set strip_pitch 2.0
 set res_right [expr {max($nrow_right, $prow_right) + 2.0}]
-set riser_x [expr {$res_right + 1.5}]
 
-proc strip {name cy length} {
-    global res_right
-    place $name rhigh [expr {$res_right - $length / 2.0 - 0.43}] $cy w 0.5 l $length bar 0 guard 0 vias 0
+proc strip {name x0 cy length} {
+    place $name rhigh [expr {$x0 + $length / 2.0 + 0.43}] $cy w 0.5 l $length bar 0 guard 0 vias 0
     select cell $name
     rotate 90
-    set b [box values]
-    move to [f [expr {$res_right - ([lindex $b 2] - [lindex $b 0])}]]um [f [expr {$cy - 0.25}]]um
+    move to [f $x0]um [f [expr {$cy - 0.25}]]um
     select clear
 }
 
-# Series chain of strips from the first y downward (step -1) or upward (step 1).
-# Both outer ends come out on the right, so the chain has an even count.
-proc chain {prefix count length y0 step first last} {
-    global res_right strip_pitch riser_x
-    set left [expr {$res_right - $length - 0.67}]
-    set right [expr {$res_right - 0.19}]
+# Series chain of strips from y0 downward (step -1) or upward (step 1), starting at x0.
+# An even count brings both outer ends out on the same side, each to its own riser.
+proc chain {prefix count length x0 y0 step side first xfirst last xlast} {
+    global strip_pitch
+    set left [expr {$x0 + 0.19}]
+    set right [expr {$x0 + $length + 0.67}]
+    set ends [expr {$side eq "right" ? $right : $left}]
+    set across [expr {$side eq "right" ? $left : $right}]
     for {set k 0} {$k < $count} {incr k} {
         set y [expr {$y0 + $step * $k * $strip_pitch}]
-        strip ${prefix}$k $y $length
+        strip ${prefix}$k $x0 $y $length
         if {$k > 0} {
             set ya [expr {$y - $step * $strip_pitch}]
-            set xj [expr {($k % 2) ? $left : $right}]
+            set xj [expr {($k % 2) ? $across : $ends}]
             rect m1 [expr {$xj - 0.15}] $ya [expr {$xj + 0.15}] $y
         }
     }
     set ylast [expr {$y0 + $step * ($count - 1) * $strip_pitch}]
-    foreach {net y} [list $first $y0 $last $ylast] {
-        set xr $riser_x
-        set riser_x [expr {$riser_x + 0.8}]
-        rect m1 $right [expr {$y - 0.15}] [expr {$xr + 0.15}] [expr {$y + 0.15}]
+    foreach {net xr y} [list $first $xfirst $y0 $last $xlast $ylast] {
+        rect m1 $ends [expr {$y - 0.15}] [expr {$xr + ($xr > $ends ? 0.15 : -0.15)}] [expr {$y + 0.15}]
         via via1 $xr $y
         via via2 $xr $y
         rect m2 [expr {$xr - 0.1}] [expr {$y - 0.15}] [expr {$xr + 0.1}] [expr {$y + 0.65}]
@@ -403,16 +403,20 @@ proc chain {prefix count length y0 step first last} {
     }
 }
 
-set rfp_top [expr {$rail(vss) - 2.5}]
-set shield_y [expr {$rfp_top - 9 * $strip_pitch - 4.0}]
-chain xrfp 10 151.3 [expr {$shield_y + 4.0}] 1 inp fbp
-chain xrfn 10 151.3 [expr {$shield_y - 4.0}] -1 inn fbn
+set rf_length 150.9
+set rf_left [expr {$res_right - $rf_length - 0.86}]
+set shield_y [expr {$rail(vss) - 2.5 - 9 * $strip_pitch - 4.0}]
+set riser [expr {$res_right + 1.5}]
+chain xrfp 10 $rf_length $rf_left [expr {$shield_y + 4.0}] 1 right \
+    inp [expr {$riser + 1.6}] fbp $riser
+chain xrfn 10 $rf_length $rf_left [expr {$shield_y - 4.0}] -1 right \
+    inn [expr {$riser + 3.2}] fbn [expr {$riser + 4.8}]
 set cmfb_top [expr {$shield_y - 4.0 - 9 * $strip_pitch - 5.0}]
-chain xcmfb_r1 4 108.5 $cmfb_top -1 sp rp
-chain xcmfb_r2 4 108.5 [expr {$cmfb_top - 4 * $strip_pitch - 3.0}] -1 sn rn
+chain xcmfb_r1 4 108.5 2.0 $cmfb_top -1 left sp -3.8 rp -2.2
+chain xcmfb_r2 4 108.5 2.0 [expr {$cmfb_top - 4 * $strip_pitch - 3.0}] -1 left rn -0.6 sn 1.0
 
 # shield strip and its tie to the vss rail on the left
-set shield_left [expr {$res_right - 151.3 - 2.0}]
+set shield_left [expr {$rf_left - 2.0}]
 rect ptap $shield_left [expr {$shield_y - 0.4}] $res_right [expr {$shield_y + 0.4}]
 rect ptapc [expr {$shield_left + 0.2}] [expr {$shield_y - 0.2}] [expr {$res_right - 0.2}] [expr {$shield_y + 0.2}]
 rect m1 $shield_left [expr {$shield_y - 0.3}] $res_right [expr {$shield_y + 0.3}]
