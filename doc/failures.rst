@@ -107,3 +107,22 @@ The slow corner read 3.80 mV/fF in the front-end bench, on the schematic and on 
 extracted core alike, which leaves no margin under the 5 % we keep below the 4.0 mV/fF limit.
 Each RF segment was shortened from 151.3 to 150.9 um. The slow corner now reads 3.78 mV/fF and
 the fast corner 1.70 mV/fF, against the 1.68 mV/fF kept above the lower limit.
+
+Supply rejection of the first extracted core
+--------------------------------------------
+
+The first extracted core took the worst PSRR sample from 77.8 to 46.5 dB, with all 30 samples
+within 0.5 dB of each other, so the loss was systematic. The extraction showed 6.8 fF from fbn
+to the CMFB node sp and nothing from fbp to sn: the risers of RFn ran next to those of the CMFB
+resistors, and the channel tracks put foldp beside tail and inp beside foldn. The tracks are now
+mirrored about fbp and fbn, the RF risers are mirrored about the inputs, and the CMFB resistors
+rise on the far side of the block. The worst sample reads 68.6 dB.
+
+CMFB polarity fault lost with the layout
+----------------------------------------
+
+Once the benches simulated the extracted core, the planted CMFB polarity swap, a patch of
+circuit/cmfb.spice alone, no longer reached any simulated netlist, and the startup row passed
+with it. The patch now makes the same swap in layout/core.tcl, as a layout drawn from the
+faulty schematic would have it, and the fault entry rebuilds the GDS. The outputs then end
+2.1 V above vcm and the startup row fails.
