@@ -129,10 +129,10 @@ The picture is rendered by `make render` (layout/render.py in KLayout) from the 
 | Figure | Value | Run |
 |---|---|---|
 | Area (core.area_um2) | 21722 um2 | `signoff run signoff/core.toml` |
-| Extracted wiring capacitance (core.wiring_fF) | 964 fF | `signoff run signoff/core.toml` |
+| Extracted wiring capacitance (core.wiring_fF) | 934 fF | `signoff run signoff/core.toml` |
 | DRC, kit's KLayout deck | no error | `signoff run signoff/core.toml` |
 | LVS, Magic and netgen | match | `signoff run signoff/core.toml` |
-| Differential margin of the core alone (core_margin_dm, at least 60 deg) | 77.0 deg at fast | `signoff run signoff/core.toml` |
+| Differential margin of the core alone (core_margin_dm, at least 60 deg) | 95.4, 95.5 and 80.6 deg at typical, slow and fast | `signoff run signoff/core.toml` |
 
 signoff/core.toml judges the core alone, with the sensor at rest and 2 pF on each input and the
 followers on the feedback net (benches/core_loop.sp). Its planted fault, input_gate_swap,
