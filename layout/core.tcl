@@ -1,11 +1,7 @@
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
-
 set out build/gds/core.gds
 file mkdir [file dirname $out]
 
 drc off
-snap internal
 load core -silent
 box 0 0 0 0
 
@@ -51,9 +47,8 @@ proc place {name gencell cx cy args} {
 # TRACKS
 # Every net between the rows runs on its own Metal3 track in the channel. NMOS terminals
 # rise to it on Metal2 from below, PMOS terminals drop to it on Metal4 from above, so the
-# two sets of risers never meet.
-
-# The p and n tracks are mirrored about fbp and fbn, so each sees the same neighbours.
+# two sets of risers never meet. The p and n tracks are mirrored about fbp and fbn, so each
+# sees the same neighbours.
 set trackorder {vcn vbn cmc tail sinkp foldp inp outp fbp fbn outn inn foldn sinkn sense vcm vcp vbp sp rp rn sn}
 set track_y0 1.6
 set track_pitch 0.8
@@ -132,7 +127,7 @@ proc hook {name terminal net} {
     }
     set up [expr {($type eq "hv_nmos") == $toward_channel}]
     set y [expr {$up ? $cy + $arm : $cy - $arm}]
-    # the gate bar is 0.16 um, too narrow to enclose a via
+    # Gate bars are 0.16 um tall, too narrow to enclose a via.
     if {$terminal eq "g"} {
         rect m1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
     }
@@ -203,13 +198,11 @@ set rail(vdd) [expr {$prow_bottom + 13.0}]
 # NMOS ROW
 set gap 1.2
 set x 2.0
-proc next_n {name w l nf {nets {}}} {
+proc next_n {name w l nf} {
     global x gap nrow_top
     set width [width_of $w $l $nf]
-    set cx [expr {$x + $width / 2.0}]
-    nmos $name $cx $nrow_top $w $l $nf
+    nmos $name [expr {$x + $width / 2.0}] $nrow_top $w $l $nf
     set x [expr {$x + $width + $gap}]
-    return $cx
 }
 
 # CMFB diodes
@@ -249,7 +242,6 @@ hook xota_m3 g vbn
 # INPUT PAIR
 # Common centroid ABBAABBA with a dummy at each end, each unit with its gate, drain and
 # source nets. Dummies have every terminal on vss, so LVS drops them.
-set array_left $x
 foreach {name gate drain source} {
         dummy_l   vss vss   vss
         xota_m1a  inp foldp tail
@@ -266,19 +258,16 @@ foreach {name gate drain source} {
     drains $name $drain
     sources $name $source
 }
-set array_right [expr {$x - $gap}]
-set array_centre [expr {($array_left + $array_right) / 2.0}]
 
 # FEEDBACK CAPACITORS
 # Side by side after the input pair, bottom plate (Metal5) on fb, top plate on the input.
 # The top plate leaves upward on TopMetal1 and comes down through its own Metal5 pad.
 proc cap {name cx cy top bottom} {
     place $name cap_cmim $cx $cy w 7.7 l 7.7
-    # bottom plate tab and drop to Metal4
+    # bottom plate tab
     set bx [expr {$cx + 5.2}]
     rect m5 [expr {$cx + 4.0}] [expr {$cy - 3.5}] [expr {$bx + 0.5}] [expr {$cy - 2.5}]
     via via4 $bx [expr {$cy - 3.0}]
-    rect m4 [expr {$bx - 0.1}] [expr {$cy - 3.2}] [expr {$bx + 0.1}] [expr {$cy - 2.5}]
     m4_to_track $bottom $bx [expr {$cy - 3.0}]
     # top plate strap
     set tx [expr {$cx - 2.0}]
@@ -305,13 +294,12 @@ set nrow_right [expr {$x + 8.9 + 3.0}]
 
 # PMOS ROW
 set x 2.0
+# PMOS wells at different potentials need 1.8 um, and each reaches 0.69 um past its ring.
 proc next_p {name w l nf {well vdd}} {
     global x prow_bottom
     set width [width_of $w $l $nf]
-    set cx [expr {$x + $width / 2.0}]
-    pmos $name $cx $prow_bottom $w $l $nf $well
+    pmos $name [expr {$x + $width / 2.0}] $prow_bottom $w $l $nf $well
     set x [expr {$x + $width + 3.4}]
-    return $cx
 }
 
 # Folding sources and PMOS cascodes over the sinks and cascodes
@@ -334,11 +322,7 @@ hook xota_m5 g vbp
 
 # CMFB pairs, each input device in its own well at its source
 set x [expr {$x + 2.0}]
-foreach {tail_dev pair_dev net source gate} {
-        xcmfb_m3 xcmfb_m1 sense sp fbp
-        xcmfb_m4 xcmfb_m2 cmc rp vcm
-        xcmfb_m8 xcmfb_m6 cmc rn vcm
-        xcmfb_m7 xcmfb_m5 sense sn fbn} {
+foreach {tail_dev source} {xcmfb_m3 sp xcmfb_m4 rp xcmfb_m8 rn xcmfb_m7 sn} {
     next_p $tail_dev 1.5 4 1
     hook $tail_dev 0 $source
     hook $tail_dev 1 vdd
@@ -415,7 +399,7 @@ set cmfb_top [expr {$shield_y - 4.0 - 9 * $strip_pitch - 5.0}]
 chain xcmfb_r1 4 108.5 2.0 $cmfb_top -1 left sp -3.8 rp -2.2
 chain xcmfb_r2 4 108.5 2.0 [expr {$cmfb_top - 4 * $strip_pitch - 3.0}] -1 left rn -0.6 sn 1.0
 
-# shield strip and its tie to the vss rail on the left
+# Shield strip and its tie to the vss rail on the left
 set shield_left [expr {$rf_left - 2.0}]
 rect ptap $shield_left [expr {$shield_y - 0.4}] $res_right [expr {$shield_y + 0.4}]
 rect ptapc [expr {$shield_left + 0.2}] [expr {$shield_y - 0.2}] [expr {$res_right - 0.2}] [expr {$shield_y + 0.2}]
@@ -425,7 +409,6 @@ rect m1 [expr {$shield_left - 1.0}] [expr {$shield_y - 0.3}] $shield_left $rail(
 # RAILS AND TRACKS
 set left_edge 0.5
 rect m1 $left_edge [expr {$rail(vss) - 0.5}] $res_right [expr {$rail(vss) + 0.5}]
-rect m1 [expr {$shield_left - 1.0}] [expr {$rail(vss) - 0.5}] $left_edge [expr {$rail(vss) + 0.5}]
 rect m1 $left_edge [expr {$rail(vdd) - 0.5}] [expr {$prow_right + 0.5}] [expr {$rail(vdd) + 0.5}]
 
 foreach net $trackorder {
