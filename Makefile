@@ -1,6 +1,8 @@
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OSDI := build/osdi/mems.osdi
+GDS := build/gds/core.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # CROSSINGS
 CROSSING_CONFIG := crossings/rhimex.toml
@@ -9,7 +11,7 @@ CROSSING_BENCHES := loop frontend thd startup supply chain
 # longest bench first, so that the three slots end together
 CROSSING_RUNS := $(foreach bench,supply chain thd frontend startup loop,$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(corner)/$(bench).status))
 
-.PHONY: all bench noise test crossings crossing-runs layout model datasheet clean
+.PHONY: all bench noise test crossings crossing-runs layout render model datasheet clean
 
 all: $(OSDI)
 
@@ -25,14 +27,34 @@ bench: $(OSDI)
 noise: $(OSDI)
 	signoff sim signoff/rhimex.toml frontend --corner $(CORNER)
 
-test: $(OSDI)
+# core drawn by the kit's generators, then the resistor layers that Magic leaves off
+$(GDS): layout/core.tcl layout/fix_resistors.py
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
+	test -s $@
+	klayout -zz -r layout/fix_resistors.py -rd gds=$@
+
+# DRC, LVS and extraction, then the loop and front end on the extracted core
+layout: $(OSDI) $(GDS)
+	signoff run signoff/core.toml
+	@python3 -c "import json; f = json.load(open('build/signoff/core/report.json'))['figures']; \
+		print('core area %.0f um2, extracted wiring %.1f fF' % (f['core.area_um2'], f['core.wiring_fF']))"
+	signoff sim signoff/rhimex.toml loop --corner typical
+	signoff sim signoff/rhimex.toml frontend --corner typical
+
+render: doc/core_layout.png
+
+doc/core_layout.png: $(GDS) layout/render.py
+	klayout -zz -r layout/render.py -rd gds=$(GDS) -rd png=$@
+
+test: $(OSDI) $(GDS)
 	python3 -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
 # each block's shortest bench at every crossing of the supply, temperature and corner ranges
-crossings: $(OSDI)
+crossings: $(OSDI) $(GDS)
 	rm -rf build/crossings
 	$(MAKE) --no-print-directory -j3 crossing-runs
 	python3 crossings/table.py --config $(CROSSING_CONFIG) --runs build/crossings \
@@ -42,13 +64,13 @@ crossings: $(OSDI)
 crossing-runs: $(CROSSING_RUNS)
 
 # A missed row makes signoff exit 1, so the status is kept for the table and the run goes on.
-build/crossings/%.status: $(OSDI)
+build/crossings/%.status: $(OSDI) $(GDS)
 	mkdir -p $(dir $@)
 	signoff sim $(CROSSING_CONFIG) $(notdir $*) --corner $(notdir $(patsubst %/,%,$(dir $*))) -j 1 \
 		--out build/crossings/$*.out > build/crossings/$*.log 2> build/crossings/$*.err; \
 		echo $$? > $@
 
-layout model datasheet:
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 

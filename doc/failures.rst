@@ -98,3 +98,56 @@ quadrature. The slow devices cost little (en 30.2 against 28.8 nV/rtHz with ff d
 same passives), so this case tracks the fast corner. The band limit before the crossbar and the
 smaller low-pass resistors that the design review asks for must be checked at ss_bcs_hot, which
 is about 2 zF/rtHz worse than the fast corner.
+Generator vias under the risers
+-------------------------------
+
+The first drawn core matched nothing: every NMOS terminal, inp, inn, outp, outn and vbn were one
+net with the substrate. With its default via coverage the kit's MOS generator puts Via1 and a
+Metal2 strap on every diffusion stripe and over each gate bar, and the Metal2 risers of the core
+crossed those straps. The devices are now generated with ``viasrc 0 viadrn 0 viagate 0``, and
+the core script places its own vias. The gate bars are then only 0.16 um tall, so each gate via
+gets a small Metal1 patch.
+
+Resistors read back as wires
+----------------------------
+
+Before the layer fix ran, the extraction found no rhigh at all. Magic writes rhigh without nSD,
+so the GDS read back has plain poly, and each RF and CMFB resistor shorted its two nets. The
+KLayout step (layout/fix_resistors.py) now adds nSD and EXTBlock, 0.18 um around the body and
+heads of every rhigh cell, before any check reads the GDS.
+
+Guard ring as a wide line
+-------------------------
+
+KLayout's M1.e rule failed 25 times: a full-width Metal1 strap from each guard ring to its rail
+made the ring a wide line, which needs 0.22 um to the gate bar where the generator leaves
+0.21 um. Two 0.26 um stubs at the ring corners tie it to the rail instead. The rhigh generator's
+default head vias also left Metal2 pads of 0.133 um², under the 0.144 um² minimum (M2.d), so the
+strips are generated with ``vias 0``.
+
+Gain at the slow corner
+-----------------------
+
+The slow corner read 3.80 mV/fF in the front-end bench, on the schematic and on the first
+extracted core alike, which leaves no margin under the 5 % we keep below the 4.0 mV/fF limit.
+Each RF segment was shortened from 151.3 to 150.9 um. The slow corner now reads 3.78 mV/fF and
+the fast corner 1.70 mV/fF, against the 1.68 mV/fF kept above the lower limit.
+
+Supply rejection of the first extracted core
+--------------------------------------------
+
+The first extracted core took the worst PSRR sample from 77.8 to 46.5 dB, with all 30 samples
+within 0.5 dB of each other, so the loss was systematic. The extraction showed 6.8 fF from fbn
+to the CMFB node sp and nothing from fbp to sn: the risers of RFn ran next to those of the CMFB
+resistors, and the channel tracks put foldp beside tail and inp beside foldn. The tracks are now
+mirrored about fbp and fbn, the RF risers are mirrored about the inputs, and the CMFB resistors
+rise on the far side of the block. The worst sample reads 68.6 dB.
+
+CMFB polarity fault lost with the layout
+----------------------------------------
+
+Once the benches simulated the extracted core, the planted CMFB polarity swap, a patch of
+circuit/cmfb.spice alone, no longer reached any simulated netlist, and the startup row passed
+with it. The patch now makes the same swap in layout/core.tcl, as a layout drawn from the
+faulty schematic would have it, and the fault entry rebuilds the GDS. The outputs then end
+2.1 V above vcm and the startup row fails.
