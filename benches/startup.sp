@@ -29,9 +29,9 @@ let level = v(vcm)[count - 1]
 let errorp = abs(v(outp) - finalp)
 let errorn = abs(v(outn) - finaln)
 let error = (errorp + errorn + abs(errorp - errorn)) / 2
+* Counted from the start of the ramp, so a channel that settles within it still shows its time.
 meas tran last_out when error=0.02 cross=last
-let settle = (last_out - 10e-6) * 1e6
-let settle = (settle + abs(settle)) / 2
+let settle = last_out * 1e6
 
 * A stuck output has settled too, so each must also end at vcm.
 * The allowance covers the CMFB error and the offset at every corner and sample.
@@ -42,7 +42,7 @@ echo "end_outn_mv = $&endn"
 * An output that ends outside the allowance never settled, so the whole run is reported.
 let outside = (abs(endp) gt 100) + (abs(endn) gt 100)
 if outside gt 0
-  let settle = (time[count - 1] - 10e-6) * 1e6
+  let settle = time[count - 1] * 1e6
   echo "startup: an output ended more than 100 mV from vcm"
 end
 echo "settle_us = $&settle"

@@ -1,14 +1,29 @@
 .subckt buffer vdd vss in out vbp
 
 * FOLLOWER
-xin vss in out out sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; 20 um2 for offset, wide for headroom
+xin vss in follower follower sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; 20 um2 for offset, wide for headroom
 
 * CURRENT SOURCE
-* Five units of the bias reference (w=2u l=4u at 0.5 uA) give 2.5 uA.
-xsrc1 out vbp vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsrc2 out vbp vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsrc3 out vbp vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsrc4 out vbp vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsrc5 out vbp vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Six units of the bias reference (w=2u l=4u at 0.5 uA) give 3 uA, the peak current of the band limit at full scale.
+xsrc1 follower vbp vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsrc2 follower vbp vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsrc3 follower vbp vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsrc4 follower vbp vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsrc5 follower vbp vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsrc6 follower vbp vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* BAND LIMIT
+* One pole near 100 kHz keeps the amplifier noise near the loop crossover from folding down
+* with the carrier harmonics. The capacitors also take the crossbar's switch charge, which
+* would otherwise kick back through the follower gates to the amplifier outputs.
+xband follower out vss rppd w=0.5u l=48u b=0 m=1 ; 25 kOhm, small against the 75 kOhm crossbar load
+xhold1 out vss cap_cmim w=57.7u l=57.7u ; 8 x 5 pF
+xhold2 out vss cap_cmim w=57.7u l=57.7u
+xhold3 out vss cap_cmim w=57.7u l=57.7u
+xhold4 out vss cap_cmim w=57.7u l=57.7u
+xhold5 out vss cap_cmim w=57.7u l=57.7u
+xhold6 out vss cap_cmim w=57.7u l=57.7u
+xhold7 out vss cap_cmim w=57.7u l=57.7u
+xhold8 out vss cap_cmim w=57.7u l=57.7u
 
 .ends buffer

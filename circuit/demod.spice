@@ -35,29 +35,29 @@ xcdelp1 crossed_late crossed_b vdd vdd sg13_hv_pmos w=0.6u l=12u ng=1 as=0.204p 
 xcdeln1 crossed_late crossed_b vss vss sg13_hv_nmos w=0.3u l=12u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * CROSSBAR
-xstraightpn filterp straight inp vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; lower end of the swing
-xstraightpp filterp straight_b inp vdd sg13_hv_pmos w=10u l=0.4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; gate under 1.1 kOhm over 1.1-2.6 V
-xstraightnn filtern straight inn vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xstraightnp filtern straight_b inn vdd sg13_hv_pmos w=10u l=0.4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xcrossedpn filtern crossed inp vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xcrossedpp filtern crossed_b inp vdd sg13_hv_pmos w=10u l=0.4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xcrossednn filterp crossed inn vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xcrossednp filterp crossed_b inn vdd sg13_hv_pmos w=10u l=0.4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xstraightpn filterp straight inp vss sg13_hv_nmos w=4.5u l=0.45u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u ; lower end of the swing
+xstraightpp filterp straight_b inp vdd sg13_hv_pmos w=15u l=0.4u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u ; gate near 0.75 kOhm over 1.1-2.6 V, 1 % of rppd
+xstraightnn filtern straight inn vss sg13_hv_nmos w=4.5u l=0.45u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
+xstraightnp filtern straight_b inn vdd sg13_hv_pmos w=15u l=0.4u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
+xcrossedpn filtern crossed inp vss sg13_hv_nmos w=4.5u l=0.45u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
+xcrossedpp filtern crossed_b inp vdd sg13_hv_pmos w=15u l=0.4u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
+xcrossednn filterp crossed inn vss sg13_hv_nmos w=4.5u l=0.45u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
+xcrossednp filterp crossed_b inn vdd sg13_hv_pmos w=15u l=0.4u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
 
 * LOW-PASS
-xrp filterp outp vss rppd w=0.5u l=392u b=0 m=1 ; 200 kOhm, baseband noise limit
-xrn filtern outn vss rppd w=0.5u l=392u b=0 m=1
+xrp filterp outp vss rppd w=0.5u l=144u b=0 m=1 ; 75 kOhm, baseband noise
+xrn filtern outn vss rppd w=0.5u l=144u b=0 m=1
 * Alternate the plates so that both outputs see the same bottom-plate load.
-xc1 outp outn cap_cmim w=57.7u l=57.7u ; 4 x 5 pF for a 20 kHz corner
+xc1 outp outn cap_cmim w=57.7u l=57.7u ; 10 x 5 pF for a 21 kHz corner
 xc2 outn outp cap_cmim w=57.7u l=57.7u
 xc3 outp outn cap_cmim w=57.7u l=57.7u
 xc4 outn outp cap_cmim w=57.7u l=57.7u
-
-* HOLD CAPACITORS
-* The switches' channel charge kicks the follower outputs at every edge, and the followers'
-* gate capacitance carries the kick back to the amplifier outputs. 0.5 pF on each input absorbs it.
-xholdp inp vss cap_cmim w=18.3u l=18.3u ; 0.5 pF, five times the node
-xholdn inn vss cap_cmim w=18.3u l=18.3u
+xc5 outp outn cap_cmim w=57.7u l=57.7u
+xc6 outn outp cap_cmim w=57.7u l=57.7u
+xc7 outp outn cap_cmim w=57.7u l=57.7u
+xc8 outn outp cap_cmim w=57.7u l=57.7u
+xc9 outp outn cap_cmim w=57.7u l=57.7u
+xc10 outn outp cap_cmim w=57.7u l=57.7u
 
 * WIRE LOADS
 xwstraight straight vss cparasitic c=10f

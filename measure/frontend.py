@@ -1,33 +1,52 @@
+import re
+
 import numpy as np
 
 from measure import MeasureError, post
-from measure.files import read_values
+from measure.files import read_values, read_wave
 from measure.noise import fold_factor, input_noise_zf
+from measure.periodic import demodulated_mean
 
-HARMONICS = range(1, 16, 2)
-NAMES = ["gain_v_per_ff", "en_v", "buffer_gain", "lowpass_noise_v"] + [f"onoise_v_h{k}" for k in HARMONICS]
+NAMES = ["gain_v_per_ff", "crossbar_gain_v_per_ff", "onoise_v", "en_v", "lowpass_noise_v", "demod_drive_ff"]
+HARMONIC = re.compile(r"crossbar_noise_v_h(\d+)")
 
 
 def main():
-    post.options("Gain and input-referred noise of the front end from frontend.values.")
-    path = post.folder() / "frontend.values"
-    values = read_values(path, NAMES)
+    periods = post.options("Gain, input-referred noise and the estimate after the demodulator "
+                           "from frontend.values and frontend.wave.", periods=4).periods
+    folder = post.folder()
+    values = read_values(folder / "frontend.values", NAMES)
     for name in NAMES:
         if not values[name] > 0:
-            raise MeasureError(f"{path}: {name} = {values[name]} must be above zero")
+            raise MeasureError(f"{folder / 'frontend.values'}: {name} = {values[name]} must be above zero")
 
-    gain = values["gain_v_per_ff"]
-    noise_zf = input_noise_zf(values["onoise_v_h1"], gain)
-    fold = fold_factor({k: values[f"onoise_v_h{k}"] for k in HARMONICS})
-    lowpass_zf = input_noise_zf(values["lowpass_noise_v"], 2 / np.pi * gain * values["buffer_gain"])
+    densities = {int(match[1]): value for name, value in values.items() if (match := HARMONIC.fullmatch(name))}
+    if not densities:
+        raise MeasureError(f"{folder / 'frontend.values'}: no crossbar_noise_v_h values")
+    fold, harmonics = fold_factor(densities)
+
+    wave = read_wave(folder / "frontend.wave", ["vdem"])
+    demod_gain = demodulated_mean(wave["time"], wave["vdem"], post.frequency(), periods) / values["demod_drive_ff"]
+
+    # The carrier harmonics are referred through the in-phase gain to the crossbar input and the
+    # low-pass noise through the demodulated gain, which includes the crossbar's load on the filter.
+    crossbar_gain = values["crossbar_gain_v_per_ff"]
+    carrier_zf = fold * input_noise_zf(densities[1], crossbar_gain)
+    lowpass_zf = input_noise_zf(values["lowpass_noise_v"], demod_gain)
 
     post.report({
-        "gain_mv_per_ff": 1e3 * gain,
-        "noise_zf": noise_zf,
+        "gain_mv_per_ff": 1e3 * values["gain_v_per_ff"],
+        "noise_zf": input_noise_zf(values["onoise_v"], values["gain_v_per_ff"]),
         "en_nv": 1e9 * values["en_v"],
-        "noise_demod_zf": np.hypot(fold * noise_zf, lowpass_zf),
-    }, notes=["noise_demod_zf is an estimate from .noise of the linear front end, "
-              "folded from the odd harmonics, not a periodic noise analysis"])
+        "crossbar_gain_mv_per_ff": 1e3 * crossbar_gain,
+        "demod_gain_mv_per_ff": 1e3 * demod_gain,
+        "noise_fold": fold,
+        "noise_demod_harmonics": harmonics,
+        "noise_carrier_zf": carrier_zf,
+        "noise_lowpass_zf": lowpass_zf,
+        "noise_demod_zf": np.hypot(carrier_zf, lowpass_zf),
+    }, notes=["noise_demod_zf is an estimate from .noise of the linear front end, folded from the odd "
+              "harmonics at the crossbar input, not a periodic noise analysis"])
 
 
 if __name__ == "__main__":

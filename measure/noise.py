@@ -2,6 +2,8 @@ import numpy as np
 
 from measure import MeasureError
 
+TAIL_LIMIT = 0.01  # of the folded noise power
+
 
 def input_noise_zf(noise_v, gain_v_per_ff):
     """Input-referred capacitance noise in zF/rtHz from output noise in V/rtHz and gain in V/fF."""
@@ -10,10 +12,34 @@ def input_noise_zf(noise_v, gain_v_per_ff):
     return noise_v / gain_v_per_ff * 1e6
 
 
+def odd_tail(last):
+    """Sum of 1/k^2 over the odd harmonics above last."""
+    return np.pi ** 2 / 8 - sum(1 / k ** 2 for k in range(1, last + 1, 2))
+
+
 def fold_factor(densities):
-    """Noise growth of a square-wave demodulator from output noise densities (V/rtHz) by odd harmonic."""
-    if 1 not in densities or any(k < 1 or k % 2 == 0 for k in densities):
-        raise MeasureError(f"folding needs densities at odd harmonics from 1, got {sorted(densities)}")
+    """Noise growth of a square-wave demodulator, and the odd harmonics that hold all but 1 % of it.
+
+    densities are output noise densities (V/rtHz) at every odd harmonic from the first. Past the
+    last one the density is taken as flat, which bounds the tail only if it no longer rises there.
+    """
+    harmonics = sorted(densities)
+    if not harmonics or harmonics != list(range(1, 2 * len(harmonics), 2)):
+        raise MeasureError(f"folding needs densities at every odd harmonic from 1, got {harmonics}")
     if not all(density > 0 for density in densities.values()):
         raise MeasureError("noise densities must be above zero")
-    return np.sqrt(sum((density / densities[1]) ** 2 / k ** 2 for k, density in densities.items()))
+
+    last = harmonics[-1]
+    if last > 1 and densities[last] > densities[last - 2]:
+        raise MeasureError(f"the noise still rises at harmonic {last}, so its tail is unknown")
+
+    terms = np.array([(densities[k] / densities[1]) ** 2 / k ** 2 for k in harmonics])
+    beyond = (densities[last] / densities[1]) ** 2 * odd_tail(last)
+    total = terms.sum() + beyond
+    if not beyond < TAIL_LIMIT * total:
+        raise MeasureError(f"the tail past harmonic {last} is {100 * beyond / total:.2f} % of the folded "
+                           f"noise, not under {100 * TAIL_LIMIT:g} %")
+
+    remaining = total - np.cumsum(terms)
+    count = harmonics[int(np.argmax(remaining < TAIL_LIMIT * total))]
+    return float(np.sqrt(total)), count
