@@ -21,9 +21,11 @@ xchannel vdd 0 iref vcm clk inp inn outp outn demp demn channel
 
 * The input and output common mode is a hint for the operating point at the cold corner.
 .nodeset v(inp)=1.1 v(inn)=1.1 v(outp)=1.1 v(outn)=1.1
++ v(xchannel.bufp)=2 v(xchannel.bufn)=2 v(xchannel.xbufp.follower)=2 v(xchannel.xbufn.follower)=2
++ v(xchannel.xdemod.filterp)=2 v(xchannel.xdemod.filtern)=2
 
 .control
-save v(outp) v(outn) v(xchannel.bufp) v(xchannel.bufn) v(demp) v(demn) v(clk) v(fdrive) v(rotor)
+save v(outp) v(outn) v(xchannel.bufp) v(xchannel.bufn) v(demp) v(demn) v(fdrive) v(rotor)
 op
 let frequency = v(fdrive)
 let period = 1 / frequency
@@ -38,7 +40,9 @@ set finish = "$&finish"
 * drive for 1.0 V peak differential
 ac lin 1 $frequency $frequency
 let drive = 1.0 / mag(v(outp) - v(outn))
+let small = drive / 10
 set drive = "$&drive"
+set small = "$&small"
 echo "drive_v = $&drive"
 alter @vrp[sin] = [ $level $drive $frequency 0 0 270 ]
 alter @vrn[sin] = [ $level $drive $frequency 0 0 90 ]
@@ -47,11 +51,21 @@ tran $sample $finish 0 $sample
 let vout = v(outp) - v(outn)
 let vbuf = v(xchannel.bufp) - v(xchannel.bufn)
 let vdem = v(demp) - v(demn)
-let vclk = v(clk)
-linearize vout vbuf vdem vclk
+linearize vout vbuf vdem
 set wr_singlescale
 set wr_vecnames
 set numdgt = 15
-wrdata thd.wave vout vbuf vdem vclk
+wrdata thd.wave vout vbuf vdem
+
+* REFERENCE AT ONE TENTH OF FULL SCALE
+* The band limit carries the crossbar's own edges, so the full-scale demodulated gain is
+* compared with the small-signal gain rather than with the crossbar input.
+alter @vrp[sin] = [ $level $small $frequency 0 0 270 ]
+alter @vrn[sin] = [ $level $small $frequency 0 0 90 ]
+tran $sample $finish 0 $sample
+let vout = v(outp) - v(outn)
+let vdem = v(demp) - v(demn)
+linearize vout vdem
+wrdata thd_small.wave vout vdem
 .endc
 .end

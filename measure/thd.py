@@ -1,27 +1,37 @@
-import numpy as np
-
-from measure import post
+from measure import MeasureError, post
 from measure.files import read_wave
-from measure.periodic import harmonic, square_wave, thd_dbc, whole_periods
-
-NAMES = ["vout", "vbuf", "vdem", "vclk"]
+from measure.periodic import demodulated_mean, harmonic, thd_dbc, whole_periods
 
 
 def main():
-    arguments = post.options("THD and full-scale demodulation error from thd.wave.", periods=4,
-                             flags={"inverting": "the demodulator crosses its inputs while the clock is high"})
-    periods = arguments.periods
+    periods = post.options("THD and full-scale demodulation error from thd.wave and thd_small.wave.",
+                           periods=4).periods
     frequency = post.frequency()
-    wave = read_wave(post.folder() / "thd.wave", NAMES)
-    window = whole_periods(wave["time"], frequency, periods)
-    time, vout, vbuf, vdem, vclk = (wave[name][window] for name in ["time"] + NAMES)
+    folder = post.folder()
+    full = read_wave(folder / "thd.wave", ["vout", "vbuf", "vdem"])
+    small = read_wave(folder / "thd_small.wave", ["vout", "vdem"])
 
-    ideal = np.mean(vbuf * square_wave(vclk)) * (-1 if arguments.inverting else 1)
+    window = whole_periods(full["time"], frequency, periods)
+    time, vout, vbuf = (full[name][window] for name in ["time", "vout", "vbuf"])
+    amplitude = abs(harmonic(time, vout, frequency, 1))
+
+    # The demodulated gain at full scale against the gain at the small drive shows
+    # whether the transmission gates and the followers hold over the whole swing.
+    gains = []
+    for wave in (full, small):
+        window = whole_periods(wave["time"], frequency, periods)
+        fundamental = abs(harmonic(wave["time"][window], wave["vout"][window], frequency, 1))
+        if not fundamental > 0:
+            raise MeasureError("vout has no fundamental at fdrive")
+        gains.append(demodulated_mean(wave["time"], wave["vdem"], frequency, periods) / fundamental)
+    if not gains[1] > 0:
+        raise MeasureError(f"the demodulated gain at the small drive is {gains[1]:.4g}, not above zero")
+
     post.report({
         "thd_dbc": thd_dbc(time, vout, frequency),
         "thd_buffered_dbc": thd_dbc(time, vbuf, frequency),
-        "fullscale_demod_error_pct": 100 * (np.mean(vdem) / ideal - 1),
-        "amplitude_v": abs(harmonic(time, vout, frequency, 1)),
+        "fullscale_demod_error_pct": 100 * (gains[0] / gains[1] - 1),
+        "amplitude_v": amplitude,
     })
 
 

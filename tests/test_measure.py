@@ -9,7 +9,7 @@ import pytest
 
 from measure import MeasureError
 from measure.files import read_values, read_wave
-from measure.noise import fold_factor, input_noise_zf
+from measure.noise import fold_factor, input_noise_zf, odd_tail
 from measure.periodic import (demodulated_mean, envelope_change, harmonic, period_amplitudes, square_wave,
                               thd_dbc, whole_periods)
 
@@ -61,11 +61,21 @@ def assert_fails(result, message):
     assert message in result.stderr, result.stderr
 
 
-def frontend_values(**changes):
-    values = {"gain_v_per_ff": 2.66e-3, "en_v": 2.5e-8, "buffer_gain": 0.9, "lowpass_noise_v": 1.2e-7,
-              **{f"onoise_v_h{k}": 4.07e-7 for k in range(1, 16, 2)}}
+def frontend_values(densities=None, **changes):
+    densities = densities or {k: 2.3e-7 for k in range(1, 200, 2)}
+    values = {"gain_v_per_ff": 2.66e-3, "crossbar_gain_v_per_ff": 1.5e-3, "onoise_v": 4.07e-7, "en_v": 2.5e-8,
+              "lowpass_noise_v": 6.1e-8, "demod_drive_ff": 100.0,
+              **{f"crossbar_noise_v_h{k}": density for k, density in densities.items()}}
     values.update(changes)
     return "# frontend bench\n\n" + "".join(f"{name} = {value!r}\n" for name, value in values.items())
+
+
+def write_frontend(folder, densities=None, demodulated=0.144, **changes):
+    (folder / "frontend.values").write_text(frontend_values(densities, **changes))
+    time = grid(8)
+    settling = np.where(time < 2 / FDRIVE, 1.0, 0.0)
+    write_wave(folder / "frontend.wave", time=time, vdem=demodulated * (1 + 0.3 * np.cos(4 * np.pi * FDRIVE * time))
+               + settling, vclk=clock(time))
 
 
 # HARMONICS AND THD
@@ -180,11 +190,51 @@ def test_noise_conversion():
             input_noise_zf(noise, gain)
 
 
-def test_fold_factor():
-    assert fold_factor({k: 4.07e-7 for k in range(1, 16, 2)}) == pytest.approx(1.0966, abs=1e-4)
-    assert fold_factor({1: 1e-7, 3: 3e-7}) == pytest.approx(np.sqrt(2), rel=1e-12)
-    assert fold_factor({1: 3e-7, 3: 1e-7}) == pytest.approx(np.sqrt(1 + 1 / 81), rel=1e-12)
-    for densities in [{3: 1e-7, 5: 1e-7}, {1: 1e-7, 2: 1e-7}, {1: 1e-7, 3: 0.0}]:
+def test_odd_tail():
+    assert odd_tail(1) == pytest.approx(np.pi ** 2 / 8 - 1, rel=1e-12)
+    assert odd_tail(3) == pytest.approx(np.pi ** 2 / 8 - 1 - 1 / 9, rel=1e-12)
+    assert odd_tail(20001) == pytest.approx(1 / 40004, rel=1e-3)
+
+
+def test_fold_factor_of_white_noise_is_the_closed_form():
+    fold, harmonics = fold_factor({k: 4.07e-7 for k in range(1, 200, 2)})
+    assert fold == pytest.approx(np.sqrt(np.pi ** 2 / 8), rel=1e-12)
+    # 1 - 1/9 - ... - 1/39^2 leaves 1.0 % of pi^2/8, and the 41st brings it under
+    assert harmonics == 41
+
+
+@pytest.mark.parametrize("corner", [2.0, 3.5, 10.0])
+def test_fold_factor_of_one_pole(corner):
+    harmonics = range(1, 400, 2)
+    densities = {k: 1 / np.sqrt(1 + (k / corner) ** 2) for k in harmonics}
+    closed = np.pi ** 2 / 8 - np.pi / (4 * corner) * np.tanh(np.pi * corner / 2)
+    fold, count = fold_factor(densities)
+    assert fold == pytest.approx(np.sqrt(closed * (1 + 1 / corner ** 2)), rel=1e-5)
+    assert count < 41
+
+
+def test_fold_factor_counts_a_peak():
+    densities = {k: 1.0 + 2.8 * np.exp(-((k - 25) / 10) ** 2) for k in range(1, 200, 2)}
+    fold, count = fold_factor(densities)
+    terms = [(densities[k] / densities[1]) ** 2 / k ** 2 for k in range(1, 200, 2)]
+    assert fold == pytest.approx(np.sqrt(sum(terms) + (densities[199] / densities[1]) ** 2 * odd_tail(199)), rel=1e-12)
+    assert 1.15 < fold < 1.25
+    remaining = [fold ** 2 - sum(terms[:index + 1]) for index in range(len(terms))]
+    assert count == 2 * next(index for index, rest in enumerate(remaining) if rest < 0.01 * fold ** 2) + 1
+    assert remaining[(count - 1) // 2 - 1] >= 0.01 * fold ** 2
+
+
+def test_fold_factor_fails_when_the_tail_stays_over_one_percent():
+    with pytest.raises(MeasureError, match="tail past harmonic 15 is 2.5"):
+        fold_factor({k: 4.07e-7 for k in range(1, 16, 2)})
+    with pytest.raises(MeasureError, match="still rises at harmonic 25"):
+        fold_factor({k: 1e-7 * (1 + 0.1 * k) for k in range(1, 26, 2)})
+    with pytest.raises(MeasureError, match="tail past harmonic 199"):
+        fold_factor({k: 1e-7 * (1 + 0.1 * min(k, 101)) for k in range(1, 200, 2)})
+
+
+def test_fold_factor_rejects():
+    for densities in [{}, {3: 1e-7, 5: 1e-7}, {1: 1e-7, 2: 1e-7}, {1: 1e-7, 5: 1e-7}, {1: 1e-7, 3: 0.0}]:
         with pytest.raises(MeasureError):
             fold_factor(densities)
 
@@ -198,17 +248,17 @@ def test_read_values(tmp_path):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("bad.values", "line 7: cannot parse"),
+    ("bad.values", "line 9: cannot parse"),
     ("duplicate.values", "en_v is given twice"),
     ("nan.values", "not a finite number"),
     ("text.values", "'$&lowpass' is not a number"),
-    ("missing.values", "buffer_gain missing"),
+    ("missing.values", "crossbar_gain_v_per_ff missing"),
     ("empty.values", "empty"),
     ("absent.values", "missing"),
 ])
 def test_read_values_rejects(case, message):
     with pytest.raises(MeasureError, match=re.escape(message)):
-        read_values(CASES / case, ["gain_v_per_ff", "buffer_gain"])
+        read_values(CASES / case, ["gain_v_per_ff", "crossbar_gain_v_per_ff"])
 
 
 def test_read_wave(tmp_path):
@@ -248,71 +298,86 @@ def test_read_wave_checks_the_header(tmp_path):
 # FRONTEND
 
 def test_frontend_figures(tmp_path):
-    (tmp_path / "frontend.values").write_text(frontend_values())
+    write_frontend(tmp_path)
     result = run("frontend", tmp_path)
-    lowpass_zf = 1.2e-7 / (2 / np.pi * 2.66e-3 * 0.9) * 1e6
+    carrier = np.sqrt(np.pi ** 2 / 8) * 2.3e-7 / 1.5e-3 * 1e6
+    lowpass = 6.1e-8 / 1.44e-3 * 1e6
     assert figures(result) == pytest.approx({
         "gain_mv_per_ff": 2.66,
         "noise_zf": 153.008,
         "en_nv": 25.0,
-        "noise_demod_zf": np.hypot(1.09658 * 153.008, lowpass_zf),
+        "crossbar_gain_mv_per_ff": 1.5,
+        "demod_gain_mv_per_ff": 1.44,
+        "noise_fold": np.sqrt(np.pi ** 2 / 8),
+        "noise_demod_harmonics": 41,
+        "noise_carrier_zf": carrier,
+        "noise_lowpass_zf": lowpass,
+        "noise_demod_zf": np.hypot(carrier, lowpass),
     }, rel=1e-5)
     assert "# noise_demod_zf is an estimate from .noise" in result.stdout
+
+
+def test_frontend_fails_on_a_tail_over_one_percent(tmp_path):
+    write_frontend(tmp_path, {k: 2.3e-7 for k in range(1, 16, 2)})
+    assert_fails(run("frontend", tmp_path), "tail past harmonic 15")
 
 
 @pytest.mark.parametrize("case, message", [
     ("bad.values", "cannot parse"),
     ("nan.values", "not a finite number"),
-    ("missing.values", "buffer_gain missing"),
+    ("missing.values", "crossbar_gain_v_per_ff missing"),
     ("empty.values", "empty"),
     (None, "frontend.values: missing"),
 ])
 def test_frontend_rejects(tmp_path, case, message):
+    write_frontend(tmp_path)
     if case:
         (tmp_path / "frontend.values").write_bytes((CASES / case).read_bytes())
+    else:
+        (tmp_path / "frontend.values").unlink()
     assert_fails(run("frontend", tmp_path), message)
 
 
 def test_frontend_rejects_a_negative_gain(tmp_path):
-    (tmp_path / "frontend.values").write_text(frontend_values(gain_v_per_ff=-2.66e-3))
+    write_frontend(tmp_path, gain_v_per_ff=-2.66e-3)
     assert_fails(run("frontend", tmp_path), "gain_v_per_ff = -0.00266 must be above zero")
+
+
+def test_frontend_needs_harmonics_and_the_demodulated_wave(tmp_path):
+    write_frontend(tmp_path)
+    values = (tmp_path / "frontend.values").read_text().splitlines()
+    (tmp_path / "frontend.values").write_text("\n".join(line for line in values if "_h" not in line) + "\n")
+    assert_fails(run("frontend", tmp_path), "no crossbar_noise_v_h values")
+    write_frontend(tmp_path)
+    (tmp_path / "frontend.wave").write_bytes((CASES / "garbled.wave").read_bytes())
+    assert_fails(run("frontend", tmp_path), "is not a number")
+    (tmp_path / "frontend.wave").unlink()
+    assert_fails(run("frontend", tmp_path), "frontend.wave: missing")
 
 
 # THD
 
-def write_thd(folder, clock_phase=0.0, periods=6):
-    # Half a step off the grid keeps clock edges between samples.
-    time = grid(periods, samples=256, start=0.5 / (256 * FDRIVE))
+def write_thd(folder, compression=0.01, periods=6, small_gain=0.5):
+    time = grid(periods, samples=256)
+    settling = np.where(time < 2 / FDRIVE, 2.0, 0.0)
+    ripple = 1 + 0.05 * np.cos(4 * np.pi * FDRIVE * time)
     vout = sine(time) + sine(time, 1e-3, 3, 0.5)
     vbuf = 0.01 + 0.8 * vout + sine(time, 2.4e-3, 2)
-    sign = np.cos(clock_phase)
-    ideal = sign * 0.8 * 2 / np.pi * (1 + 1e-3 * np.cos(0.5) / 3)
-    settling = np.where(time < 2 / FDRIVE, 2.0, 0.0)
-    vdem = ideal * 0.99 * (1 + 0.05 * np.cos(4 * np.pi * FDRIVE * time)) + settling
-    write_wave(folder / "thd.wave", time=time, vout=vout, vbuf=vbuf, vdem=vdem, vclk=clock(time, clock_phase))
+    vdem = small_gain * (1 - compression) * ripple + settling
+    write_wave(folder / "thd.wave", time=time, vout=vout, vbuf=vbuf, vdem=vdem)
+    write_wave(folder / "thd_small.wave", time=time, vout=0.1 * sine(time, phase=0.3),
+               vdem=0.1 * small_gain * ripple)
 
 
-def test_thd_inverting_demodulator(tmp_path):
-    write_thd(tmp_path, np.pi)
-    # the record's demodulator follows the clock, so calling it inverting flips the sign of the error
-    assert figures(run("thd", tmp_path, "--inverting"))["fullscale_demod_error_pct"] == pytest.approx(-199.0, abs=0.01)
-    write_thd(tmp_path, 0.0)
-    clock = read_wave(tmp_path / "thd.wave", ["vclk"])["vclk"]
-    wave = read_wave(tmp_path / "thd.wave", ["vout", "vbuf", "vdem"])
-    write_wave(tmp_path / "thd.wave", time=wave["time"], vout=wave["vout"], vbuf=wave["vbuf"], vdem=wave["vdem"],
-               vclk=clock.max() - clock)
-    assert figures(run("thd", tmp_path, "--inverting"))["fullscale_demod_error_pct"] == pytest.approx(-1.0, abs=0.01)
-
-
-@pytest.mark.parametrize("clock_phase", [0.0, np.pi])
-def test_thd_figures(tmp_path, clock_phase):
-    write_thd(tmp_path, clock_phase)
+@pytest.mark.parametrize("compression", [0.01, -0.02])
+def test_thd_figures(tmp_path, compression):
+    write_thd(tmp_path, compression)
     assert figures(run("thd", tmp_path)) == pytest.approx({
         "thd_dbc": -60.0,
         "thd_buffered_dbc": 20 * np.log10(np.hypot(0.8e-3, 2.4e-3) / 0.8),
-        "fullscale_demod_error_pct": -1.0,
+        "fullscale_demod_error_pct": -100 * compression,
         "amplitude_v": 1.0,
-    }, abs=0.01)
+    }, abs=1e-3)
 
 
 def test_thd_counts_periods_from_the_end(tmp_path):
@@ -322,32 +387,45 @@ def test_thd_counts_periods_from_the_end(tmp_path):
     assert_fails(result, "6 whole periods of 28300 Hz, 7 asked")
 
 
+def test_thd_rejects_a_small_gain_that_is_not_positive(tmp_path):
+    write_thd(tmp_path, small_gain=-0.5)
+    assert_fails(run("thd", tmp_path), "small drive is -0.5")
+
+
+@pytest.mark.parametrize("name", ["thd.wave", "thd_small.wave"])
 @pytest.mark.parametrize("case, message", [
     ("garbled.wave", "is not a number"),
     ("columns.wave", "4 values under 6 columns"),
     ("nonuniform.wave", "not uniform"),
     ("empty.wave", "empty"),
     ("short.wave", "3 whole periods of 28300 Hz, 4 asked"),
-    (None, "thd.wave: missing"),
+    (None, ": missing"),
 ])
-def test_thd_rejects(tmp_path, case, message):
+def test_thd_rejects(tmp_path, name, case, message):
+    write_thd(tmp_path)
     if case:
-        (tmp_path / "thd.wave").write_bytes((CASES / case).read_bytes())
+        (tmp_path / name).write_bytes((CASES / case).read_bytes())
+    else:
+        (tmp_path / name).unlink()
     assert_fails(run("thd", tmp_path), message)
 
 
 def test_thd_runs_on_the_short_case_within_its_periods(tmp_path):
-    (tmp_path / "thd.wave").write_bytes((CASES / "short.wave").read_bytes())
-    assert figures(run("thd", tmp_path, "--periods", "3"))["thd_dbc"] == pytest.approx(-60.0, abs=0.01)
+    for name in ["thd.wave", "thd_small.wave"]:
+        (tmp_path / name).write_bytes((CASES / "short.wave").read_bytes())
+    assert figures(run("thd", tmp_path, "--periods", "3")) == pytest.approx({
+        "thd_dbc": -60.0, "thd_buffered_dbc": -60.0, "fullscale_demod_error_pct": 0.0, "amplitude_v": 1.0,
+    }, abs=0.01)
 
 
-def test_thd_rejects_a_missing_column_and_a_stuck_clock(tmp_path):
+def test_thd_rejects_a_missing_column_and_a_flat_output(tmp_path):
     time = grid(4)
+    write_wave(tmp_path / "thd.wave", time=time, vout=sine(time), vdem=sine(time))
+    write_wave(tmp_path / "thd_small.wave", time=time, vout=sine(time), vdem=sine(time))
+    assert_fails(run("thd", tmp_path), "column vbuf missing")
     write_wave(tmp_path / "thd.wave", time=time, vout=sine(time), vbuf=sine(time), vdem=sine(time))
-    assert_fails(run("thd", tmp_path), "column vclk missing")
-    write_wave(tmp_path / "thd.wave", time=time, vout=sine(time), vbuf=sine(time), vdem=sine(time),
-               vclk=np.full_like(time, 3.3))
-    assert_fails(run("thd", tmp_path), "does not toggle")
+    write_wave(tmp_path / "thd_small.wave", time=time, vout=np.zeros_like(time), vdem=sine(time))
+    assert_fails(run("thd", tmp_path), "vout has no fundamental")
 
 
 # CHAIN

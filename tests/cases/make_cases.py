@@ -42,13 +42,14 @@ time = np.concatenate([[0.0], np.cumsum(np.array([1, 1, 2, 4, 8, 8, 8, 8, 8, 8, 
 write("nonuniform.wave", lines([time] + rest))
 
 values = {
-    "gain_v_per_ff": "2.66e-03", "en_v": "2.5e-08", "buffer_gain": "0.9", "lowpass_noise_v": "1.2e-07",
-    **{f"onoise_v_h{k}": f"{4.07e-7 * (1 + 0.01 * k):.4e}" for k in range(1, 16, 2)},
+    "gain_v_per_ff": "2.66e-03", "crossbar_gain_v_per_ff": "1.5e-03", "onoise_v": "4.07e-07",
+    "en_v": "2.5e-08", "lowpass_noise_v": "6.1e-08", "demod_drive_ff": "100",
+    **{f"crossbar_noise_v_h{k}": f"{2.3e-7 / (1 + 0.01 * k):.4e}" for k in range(1, 16, 2)},
 }
 good = [f"{name} = {value}" for name, value in values.items()]
-write("bad.values", [line.replace(" = ", " ") if line.startswith("onoise_v_h5") else line for line in good])
-write("duplicate.values", good[:3] + ["en_v = 2.6e-08"] + good[3:])
-write("nan.values", [line.split(" = ")[0] + " = nan" if line.startswith("onoise_v_h3") else line for line in good])
+write("bad.values", [line.replace(" = ", " ") if line.startswith("crossbar_noise_v_h5") else line for line in good])
+write("duplicate.values", good[:4] + ["en_v = 2.6e-08"] + good[4:])
+write("nan.values", [line.split(" = ")[0] + " = nan" if line.startswith("crossbar_noise_v_h3") else line for line in good])
 write("text.values", [line.split(" = ")[0] + " = $&lowpass" if line.startswith("lowpass") else line for line in good])
-write("missing.values", [line for line in good if not line.startswith("buffer_gain")])
+write("missing.values", [line for line in good if not line.startswith("crossbar_gain")])
 (CASES / "empty.values").write_text("")
