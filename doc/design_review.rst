@@ -84,3 +84,47 @@ Second review
      - The startup bench also requires both outputs to end within 100 mV of vcm (CMFB error and
        offset included). An output that ends outside is reported as not settled over the whole run.
      - startup bench, and a planted CMFB polarity fault that the startup row must catch
+
+Review of the first cut
+-----------------------
+
+The first cut of the whole channel was read at the netlist level and its benches were rerun at
+the typical, slow and fast corners. The loop margins were confirmed by a second method that
+breaks the loop at the OTA gates. Three faults were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 15 25 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 6
+     - The estimate after the demodulator summed the front end's output noise only to the 15th
+       harmonic. At the fast corner that noise peaks near the loop crossover, about 3.8 times the
+       fundamental's density at the 25th harmonic, so the fold factor is 1.27 rather than 1.17 and
+       the estimate is about 280 zF/rtHz rather than the printed 263.
+     - High
+     - The frontend bench folds every odd harmonic to the 199th and fails when the tail past the
+       last one is 1 % or more. Each follower drives the crossbar through 25 kOhm of rppd with
+       40 pF to ground, the low-pass rppd is 75 kOhm, and the estimate is held to 250 zF/rtHz at
+       every corner by the noise_demod row.
+     - frontend bench, noise_demod row
+   * - 7
+     - The startup bench counted from the end of the 10 us supply ramp and clamped negative times
+       to zero, so the typical and slow corners read 0.0 us and could not tell 2 us from 9.9 us.
+     - Medium
+     - The time is counted from the start of the ramp and never clamped. The row's text still
+       says "from the end of the supply ramp", and counting from the start is the stricter
+       reading of it.
+     - startup bench
+   * - 8
+     - Nothing measured the demodulated output with no signal, although mismatch of the crossbar's
+       charge injection and of the followers turns into a baseband output that reads as a field.
+     - Medium
+     - The offset bench also runs the clock with no signal and prints the demodulated output of
+       each mismatch sample in mV (demod_zero_mv) and in zF of C1 - C2 (demod_zero_zf), with the
+       demodulated gain of the same sample.
+     - offset bench, printed figures

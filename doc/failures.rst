@@ -72,3 +72,64 @@ The first THD run printed -200 % for the full-scale demodulation error. The refe
 ideal demodulation of the buffered signal with the clock as it is, but the demodulator crosses
 its inputs while the clock is high. The THD post script now takes ``--inverting`` for this
 demodulator, and the error reads under 0.1 %.
+
+Noise after the demodulator at the fast corner
+----------------------------------------------
+
+Summed over all odd harmonics, the estimate after the demodulator read 281 zF/rtHz at the fast
+corner against the 263 printed by the first cut, which stopped at the 15th harmonic. The OTA
+noise rises through the input capacitance and peaks near the loop crossover, and the square-wave
+demodulator folds it down with weights of 1/k. Sweeps of a single pole before the crossbar showed
+a floor near 237 zF/rtHz for the front end alone, set by the phase lost at fdrive and by the third
+and fifth harmonics. We placed 25 kOhm of rppd and 40 pF after each follower and cut the low-pass
+rppd from 200 to 75 kOhm (50 pF across the outputs keeps the corner near 20 kHz). The estimate is
+now 247 zF/rtHz at the fast corner (``signoff sim signoff/rhimex.toml frontend --corner fast``,
+schematic), so the margin is about 1 %.
+
+Crossbar load in the linear estimate
+------------------------------------
+
+With a source impedance near 50 kOhm ahead of the crossbar, .ac with the switches frozen put the
+low-pass capacitors on the crossbar input and read a third less in-phase gain than the clocked
+channel gives. In the clocked channel the low-pass output holds its baseband value, so the
+carrier harmonics see the low-pass rppd to a quiet node. The frontend bench now holds demp and
+demn with bench capacitors for .ac and .noise, and takes the demodulated gain, which also refers
+the low-pass noise, from a short clocked transient. That gain agrees with the chain bench within
+0.1 % at the typical and fast corners.
+
+False operating point with the band limit
+-----------------------------------------
+
+At the slow corner gmin stepping settled the frontend bench in a state with both followers off,
+the crossbar inputs at 0.2 V and the low-pass outputs slightly below ground. The gain looked
+plausible, but the crossbar input noise read 70 nV/rtHz instead of about 400 nV/rtHz, and the
+estimate 39 zF/rtHz. The rppd model warned of internal voltages out of range in that state. The
+frontend, THD and offset benches now give .nodeset hints of 2 V at the follower outputs and the
+crossbar nodes, and the operating point converges to the right state at every corner.
+
+Follower current under the band limit
+-------------------------------------
+
+The band-limit capacitors and the crossbar's edges draw up to about 3 uA from each follower at
+full scale, which the 2.5 uA follower of the first cut cannot source. The followers now carry
+3 uA (six reference units), which raises the supply current at typical from 17.9 to 18.9 uA. The
+demodulated gain at full scale is still 1.75 % below the small-signal gain at typical. A smaller
+band-limit capacitor with a larger rppd reduces this (0.2 % with 75 kOhm and 20 pF) but puts the
+estimate after the demodulator near 255 zF/rtHz at the fast corner, so this compression is kept
+and stands as an open item.
+
+Reference of the full-scale demodulation error
+----------------------------------------------
+
+With the band limit, the crossbar input carries the crossbar's own edges with a time constant
+near 1 us. The demodulation of the crossbar input against the clock then moved by about 1 % for
+every sample that the switching instant moved, and the full-scale error read -0.25 % at every
+corner whatever the gates did. The THD bench now runs a second transient at one tenth of full
+scale, and the error is the full-scale demodulated gain against the small-signal one.
+
+Start-up time clamped to zero
+-----------------------------
+
+The startup bench counted from the end of the 10 us supply ramp and clamped negative times to
+zero, so the typical and slow corners read 0.0 us. It now counts from the start of the ramp and
+reads 9.8 us at typical, 9.9 us at slow and 10.5 us at fast.
