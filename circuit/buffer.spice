@@ -1,7 +1,7 @@
 .subckt buffer vdd vss in out vbp
 
 * FOLLOWER
-xin vss in follower follower sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; 20 um2 for offset, wide for headroom
+xin vss in follower follower sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; 10 um2, since the band limit spoils the bootstrap of a larger gate at the loop crossover
 
 * CURRENT SOURCE
 * Six units of the bias reference (w=2u l=4u at 0.5 uA) give 3 uA, the peak current of the band limit at full scale.

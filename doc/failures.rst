@@ -133,3 +133,13 @@ Start-up time clamped to zero
 The startup bench counted from the end of the 10 us supply ramp and clamped negative times to
 zero, so the typical and slow corners read 0.0 us. It now counts from the start of the ramp and
 reads 9.8 us at typical, 9.9 us at slow and 10.5 us at fast.
+
+Loop margin with the band limit
+-------------------------------
+
+With 25 kOhm and 40 pF on its source, the follower no longer follows its gate at the loop
+crossover, so more of its gate capacitance loads the amplifier output. The differential margin
+at the fast corner fell from 63.3 to 60.3 degrees, against the 60 held on the schematic. Halving
+the follower to 10 um2 brings it back to 62.4 degrees (``signoff sim signoff/rhimex.toml loop
+--corner fast``, schematic). The offset at 3 sigma rises from 6.8 to 9.0 mV and the estimate
+after the demodulator at the fast corner from 247.2 to 248.3 zF/rtHz.
