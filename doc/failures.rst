@@ -83,8 +83,9 @@ demodulator folds it down with weights of 1/k. Sweeps of a single pole before th
 a floor near 237 zF/rtHz for the front end alone, set by the phase lost at fdrive and by the third
 and fifth harmonics. We placed 25 kOhm of rppd and 40 pF after each follower and cut the low-pass
 rppd from 200 to 75 kOhm (50 pF across the outputs keeps the corner near 20 kHz). The estimate is
-now 247 zF/rtHz at the fast corner (``signoff sim signoff/rhimex.toml frontend --corner fast``,
-schematic), so the margin is about 1 %.
+now 248.3 zF/rtHz at the fast corner and 249.6 zF/rtHz with ss devices, bcs passives, 3.0 V and
+85 C (``signoff sim signoff/rhimex.toml frontend --corner fast``, schematic), so the margin is
+under 1 %.
 
 Crossbar load in the linear estimate
 ------------------------------------
@@ -95,7 +96,7 @@ channel gives. In the clocked channel the low-pass output holds its baseband val
 carrier harmonics see the low-pass rppd to a quiet node. The frontend bench now holds demp and
 demn with bench capacitors for .ac and .noise, and takes the demodulated gain, which also refers
 the low-pass noise, from a short clocked transient. That gain agrees with the chain bench within
-0.1 % at the typical and fast corners.
+0.4 % at every corner.
 
 False operating point with the band limit
 -----------------------------------------
@@ -113,7 +114,8 @@ Follower current under the band limit
 The band-limit capacitors and the crossbar's edges draw up to about 3 uA from each follower at
 full scale, which the 2.5 uA follower of the first cut cannot source. The followers now carry
 3 uA (six reference units), which raises the supply current at typical from 17.9 to 18.9 uA. The
-demodulated gain at full scale is still 1.75 % below the small-signal gain at typical. A smaller
+demodulated gain at full scale is still 1.6 to 1.8 % below the small-signal gain at the three
+corners. A smaller
 band-limit capacitor with a larger rppd reduces this (0.2 % with 75 kOhm and 20 pF) but puts the
 estimate after the demodulator near 255 zF/rtHz at the fast corner, so this compression is kept
 and stands as an open item.
@@ -132,7 +134,7 @@ Start-up time clamped to zero
 
 The startup bench counted from the end of the 10 us supply ramp and clamped negative times to
 zero, so the typical and slow corners read 0.0 us. It now counts from the start of the ramp and
-reads 9.8 us at typical, 9.9 us at slow and 10.5 us at fast.
+reads 9.8 us at typical, 9.9 us at slow and 10.4 us at fast.
 
 Loop margin with the band limit
 -------------------------------
