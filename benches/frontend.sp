@@ -5,6 +5,7 @@ Rhimex front end: transresistance gain and input-referred noise at fdrive
 .include rest.spice
 
 vdd vdd 0 {vdd}
+* The clock stays low until the transient.
 vclk clksource 0 pulse(0 0 0 20n 20n 1u 2u)
 rclk clksource clk 1k
 vfdrive fdrive 0 {fdrive}

@@ -16,14 +16,14 @@ xsrc6 follower vbp vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68
 * One pole near 100 kHz keeps the amplifier noise near the loop crossover from folding down
 * with the carrier harmonics. The capacitors also take the crossbar's switch charge, which
 * would otherwise kick back through the follower gates to the amplifier outputs.
-xband follower out vss rppd w=0.5u l=48u b=0 m=1 ; 25 kOhm, small against the 75 kOhm crossbar load
-xhold1 out vss cap_cmim w=57.7u l=57.7u ; 8 x 5 pF
-xhold2 out vss cap_cmim w=57.7u l=57.7u
-xhold3 out vss cap_cmim w=57.7u l=57.7u
-xhold4 out vss cap_cmim w=57.7u l=57.7u
-xhold5 out vss cap_cmim w=57.7u l=57.7u
-xhold6 out vss cap_cmim w=57.7u l=57.7u
-xhold7 out vss cap_cmim w=57.7u l=57.7u
-xhold8 out vss cap_cmim w=57.7u l=57.7u
+xbandr follower out vss rppd w=0.5u l=48u b=0 m=1 ; 25 kOhm, small against the 75 kOhm crossbar load
+xbandc1 out vss cap_cmim w=57.7u l=57.7u ; 8 x 5 pF
+xbandc2 out vss cap_cmim w=57.7u l=57.7u
+xbandc3 out vss cap_cmim w=57.7u l=57.7u
+xbandc4 out vss cap_cmim w=57.7u l=57.7u
+xbandc5 out vss cap_cmim w=57.7u l=57.7u
+xbandc6 out vss cap_cmim w=57.7u l=57.7u
+xbandc7 out vss cap_cmim w=57.7u l=57.7u
+xbandc8 out vss cap_cmim w=57.7u l=57.7u
 
 .ends buffer

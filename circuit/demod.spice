@@ -45,7 +45,7 @@ xcrossednn filterp crossed inn vss sg13_hv_nmos w=4.5u l=0.45u ng=1 as=1.53p ad=
 xcrossednp filterp crossed_b inn vdd sg13_hv_pmos w=15u l=0.4u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
 
 * LOW-PASS
-xrp filterp outp vss rppd w=0.5u l=144u b=0 m=1 ; 75 kOhm, baseband noise
+xrp filterp outp vss rppd w=0.5u l=144u b=0 m=1 ; 75 kOhm, sets the noise after the demodulator
 xrn filtern outn vss rppd w=0.5u l=144u b=0 m=1
 * Alternate the plates so that both outputs see the same bottom-plate load.
 xc1 outp outn cap_cmim w=57.7u l=57.7u ; 10 x 5 pF for a 21 kHz corner
