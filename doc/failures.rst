@@ -83,9 +83,9 @@ demodulator folds it down with weights of 1/k. Sweeps of a single pole before th
 a floor near 237 zF/rtHz for the front end alone, set by the phase lost at fdrive and by the third
 and fifth harmonics. We placed 25 kOhm of rppd and 40 pF after each follower and cut the low-pass
 rppd from 200 to 75 kOhm (50 pF across the outputs keeps the corner near 20 kHz). The estimate is
-now 248.3 zF/rtHz at the fast corner and 249.6 zF/rtHz with ss devices, bcs passives, 3.0 V and
-85 C (``signoff sim signoff/rhimex.toml frontend --corner fast``, schematic), so the margin is
-under 1 %.
+now 248.3 zF/rtHz at the fast corner (``signoff sim signoff/rhimex.toml frontend --corner fast``,
+schematic) and 249.6 zF/rtHz with ss devices, bcs passives, 3.0 V and 85 C (the same bench at a
+corner of a configuration outside CI), so the margin is under 1 %.
 
 Crossbar load in the linear estimate
 ------------------------------------
@@ -115,10 +115,9 @@ The band-limit capacitors and the crossbar's edges draw up to about 3 uA from ea
 full scale, which the 2.5 uA follower of the first cut cannot source. The followers now carry
 3 uA (six reference units), which raises the supply current at typical from 17.9 to 18.9 uA. The
 demodulated gain at full scale is still 1.6 to 1.8 % below the small-signal gain at the three
-corners. A smaller
-band-limit capacitor with a larger rppd reduces this (0.2 % with 75 kOhm and 20 pF) but puts the
-estimate after the demodulator near 255 zF/rtHz at the fast corner, so this compression is kept
-and stands as an open item.
+corners. A smaller band-limit capacitor with a larger rppd reduces this (0.2 % with 75 kOhm and
+20 pF) but puts the estimate after the demodulator near 255 zF/rtHz at the fast corner, so this
+compression is kept and stands as an open item.
 
 Reference of the full-scale demodulation error
 ----------------------------------------------
