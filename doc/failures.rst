@@ -151,3 +151,74 @@ circuit/cmfb.spice alone, no longer reached any simulated netlist, and the start
 with it. The patch now makes the same swap in layout/core.tcl, as a layout drawn from the
 faulty schematic would have it, and the fault entry rebuilds the GDS. The outputs then end
 2.1 V above vcm and the startup row fails.
+Noise after the demodulator at the fast corner
+----------------------------------------------
+
+Summed over all odd harmonics, the estimate after the demodulator read 281 zF/rtHz at the fast
+corner against the 263 printed by the first cut, which stopped at the 15th harmonic. The OTA
+noise rises through the input capacitance and peaks near the loop crossover, and the square-wave
+demodulator folds it down with weights of 1/k. Sweeps of a single pole before the crossbar showed
+a floor near 237 zF/rtHz for the front end alone, set by the phase lost at fdrive and by the third
+and fifth harmonics. We placed 25 kOhm of rppd and 40 pF after each follower and cut the low-pass
+rppd from 200 to 75 kOhm (50 pF across the outputs keeps the corner near 20 kHz). The estimate is
+now 248.3 zF/rtHz at the fast corner (``signoff sim signoff/rhimex.toml frontend --corner fast``,
+schematic) and 249.6 zF/rtHz with ss devices, bcs passives, 3.0 V and 85 C (the same bench at a
+corner of a configuration outside CI), so the margin is under 1 %.
+
+Crossbar load in the linear estimate
+------------------------------------
+
+With a source impedance near 50 kOhm ahead of the crossbar, .ac with the switches frozen put the
+low-pass capacitors on the crossbar input and read a third less in-phase gain than the clocked
+channel gives. In the clocked channel the low-pass output holds its baseband value, so the
+carrier harmonics see the low-pass rppd to a quiet node. The frontend bench now holds demp and
+demn with bench capacitors for .ac and .noise, and takes the demodulated gain, which also refers
+the low-pass noise, from a short clocked transient. That gain agrees with the chain bench within
+0.4 % at every corner.
+
+False operating point with the band limit
+-----------------------------------------
+
+At the slow corner gmin stepping settled the frontend bench in a state with both followers off,
+the crossbar inputs at 0.2 V and the low-pass outputs slightly below ground. The gain looked
+plausible, but the crossbar input noise read 70 nV/rtHz instead of about 400 nV/rtHz, and the
+estimate 39 zF/rtHz. The rppd model warned of internal voltages out of range in that state. The
+frontend, THD and offset benches now give .nodeset hints of 2 V at the follower outputs and the
+crossbar nodes, and the operating point converges to the right state at every corner.
+
+Follower current under the band limit
+-------------------------------------
+
+The band-limit capacitors and the crossbar's edges draw up to about 3 uA from each follower at
+full scale, which the 2.5 uA follower of the first cut cannot source. The followers now carry
+3 uA (six reference units), which raises the supply current at typical from 17.9 to 18.9 uA. The
+demodulated gain at full scale is still 1.6 to 1.8 % below the small-signal gain at the three
+corners. A smaller band-limit capacitor with a larger rppd reduces this (0.2 % with 75 kOhm and
+20 pF) but puts the estimate after the demodulator near 255 zF/rtHz at the fast corner, so this
+compression is kept and stands as an open item.
+
+Reference of the full-scale demodulation error
+----------------------------------------------
+
+With the band limit, the crossbar input carries the crossbar's own edges with a time constant
+near 1 us. The demodulation of the crossbar input against the clock then moved by about 1 % for
+every sample that the switching instant moved, and the full-scale error read -0.25 % at every
+corner whatever the gates did. The THD bench now runs a second transient at one tenth of full
+scale, and the error is the full-scale demodulated gain against the small-signal one.
+
+Start-up time clamped to zero
+-----------------------------
+
+The startup bench counted from the end of the 10 us supply ramp and clamped negative times to
+zero, so the typical and slow corners read 0.0 us. It now counts from the start of the ramp and
+reads 9.8 us at typical, 9.9 us at slow and 10.4 us at fast.
+
+Loop margin with the band limit
+-------------------------------
+
+With 25 kOhm and 40 pF on its source, the follower no longer follows its gate at the loop
+crossover, so more of its gate capacitance loads the amplifier output. The differential margin
+at the fast corner fell from 63.3 to 60.3 degrees, against the 60 held on the schematic. Halving
+the follower to 10 um2 brings it back to 62.4 degrees (``signoff sim signoff/rhimex.toml loop
+--corner fast``, schematic). The offset at 3 sigma rises from 6.8 to 9.0 mV and the estimate
+after the demodulator at the fast corner from 247.2 to 248.3 zF/rtHz.
