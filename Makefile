@@ -6,7 +6,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # CROSSINGS
 CROSSING_CONFIG := crossings/rhimex.toml
-CROSSING_CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(CROSSING_CONFIG))
+# fast_cold, ss_bcs_hot and ff_wcs_cold were mended and are corners of signoff/rhimex.toml too
+CROSSING_CORNERS := slow_hot fast_cold fast_low_supply ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
 CROSSING_BENCHES := loop frontend thd startup supply chain
 # longest bench first, so that the three slots end together
 CROSSING_RUNS := $(foreach bench,supply chain thd frontend startup loop,$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(corner)/$(bench).status))
@@ -58,15 +59,16 @@ crossings: $(OSDI) $(GDS)
 	rm -rf build/crossings
 	$(MAKE) --no-print-directory -j3 crossing-runs
 	python3 crossings/table.py --config $(CROSSING_CONFIG) --runs build/crossings \
-		--benches $(CROSSING_BENCHES) > build/crossings.rst
+		--benches $(CROSSING_BENCHES) --cases $(CROSSING_CORNERS) > build/crossings.rst
 	mv build/crossings.rst doc/crossings.rst
 
 crossing-runs: $(CROSSING_RUNS)
 
 # A missed row makes signoff exit 1, so the status is kept for the table and the run goes on.
+# Each case is one nominal run: the mismatch rows are sampled at typical by the project's configuration.
 build/crossings/%.status: $(OSDI) $(GDS)
 	mkdir -p $(dir $@)
-	signoff sim $(CROSSING_CONFIG) $(notdir $*) --corner $(notdir $(patsubst %/,%,$(dir $*))) -j 1 \
+	signoff sim $(CROSSING_CONFIG) $(notdir $*) --corner $(notdir $(patsubst %/,%,$(dir $*))) --samples 0 -j 1 \
 		--out build/crossings/$*.out > build/crossings/$*.log 2> build/crossings/$*.err; \
 		echo $$? > $@
 

@@ -146,7 +146,7 @@ def _optional(path):
 # CONFIGURATION
 
 def load(path, seen=()):
-    """A configuration with its includes, as (own corners, every row)."""
+    """A configuration with its includes, as (own corners, every row, every corner)."""
     path = Path(path)
     if path in seen:
         raise RunLogError(f"{path}: included twice")
@@ -155,11 +155,28 @@ def load(path, seen=()):
     except (FileNotFoundError, tomllib.TOMLDecodeError) as error:
         raise RunLogError(f"{path}: {error}") from None
 
-    rows = []
+    rows, every = [], []
     includes = config.get("include", [])
     for include in [includes] if isinstance(includes, str) else includes:
-        rows += load(include, (*seen, path))[1]
-    return config.get("corner", []), rows + config.get("spec", [])
+        _, included_rows, included_corners = load(include, (*seen, path))
+        rows += included_rows
+        every += included_corners
+    own = config.get("corner", [])
+    return own, rows + config.get("spec", []), every + own
+
+
+def cases(path, names):
+    """Corners named as cases, from the configuration or its includes, or its own corners."""
+    own, rows, every = load(path)
+    if not names:
+        if not own:
+            raise RunLogError(f"{path}: has no corners of its own")
+        return own, rows
+    found = {corner["name"]: corner for corner in every}
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise RunLogError(f"{path}: no corner named {', '.join(missing)}")
+    return [found[name] for name in names], rows
 
 
 def scope(row):
@@ -221,8 +238,9 @@ def render(corners, rows, runs, benches, command):
         "Each block's shortest bench is run once at every crossing of the specification's ranges"
         " (supply 3.0 to 3.6 V, temperature -40 to 85 C, device corners against passive corners)."
         f" The command is ``make crossings``, which runs ``signoff sim {command['config']} BENCH"
-        " --corner CASE`` for every bench and case, at most three at once, and then writes this"
-        " file from the run logs.",
+        " --corner CASE --samples 0`` for every bench and case, at most three at once, and then"
+        " writes this file from the run logs. Each case is one nominal run without mismatch, so a"
+        " row that is judged over mismatch samples (psrr) is printed but not judged here.",
         "",
         "The configuration includes the project's own, so every locked row and every own row is"
         " judged at each case. Because ``--corner`` takes the place of each row's own corners, a row"
@@ -241,8 +259,10 @@ def render(corners, rows, runs, benches, command):
     levels = sorted({verdict.netlist for run in runs.values() for verdict in run.rows if verdict.netlist})
     text += ["Netlists", "--------", ""]
     if levels:
-        text.append("The rows were judged on the " + " and the ".join(levels) + " netlists."
-                    " signoff closed the runs with this note on what was simulated:")
+        text.append("signoff judged the rows on the " + " and the ".join(levels) + " level. It names a"
+                    " verdict schematic while any block is simulated from its schematic, and it closed"
+                    " the runs with this note on those blocks. Every other block is simulated from"
+                    " its extracted layout.")
     else:
         text.append("No row was judged. signoff closed the runs with this note on what was simulated:")
     text.append("")
@@ -291,7 +311,7 @@ def render(corners, rows, runs, benches, command):
         lines = []
         for row in judged:
             limit, unit = limits.get(row["name"], ("", row.get("unit", "")))
-            label = f"{row['name']} ({unit}, {limit}" + (f", {scope(row)}" if scope(row) else "") + ")"
+            label = f"{row['name']} ({', '.join(part for part in (unit, limit, scope(row)) if part)})"
             lines.append([label] + [row_cell(runs[corner, bench], row["name"]) for corner in names])
         text += list_table(["Row"] + names, lines, widths, f"Rows of the {bench} bench")
 
@@ -330,15 +350,15 @@ def _plain(text):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Table of the crossing runs as reStructuredText.")
-    parser.add_argument("--config", required=True, help="configuration whose own corners are the cases")
+    parser.add_argument("--config", required=True, help="configuration whose corners are the cases")
     parser.add_argument("--runs", required=True, help="folder of CASE/BENCH.log, .err and .status")
     parser.add_argument("--benches", required=True, nargs="+")
+    parser.add_argument("--cases", nargs="+", default=[],
+                        help="corners to tabulate, from the configuration or its includes (default: its own)")
     options = parser.parse_args(arguments)
 
     try:
-        corners, rows = load(options.config)
-        if not corners:
-            raise RunLogError(f"{options.config}: has no corners of its own")
+        corners, rows = cases(options.config, options.cases)
         runs = {(corner["name"], bench): read_run(options.runs, corner["name"], bench)
                 for corner in corners for bench in options.benches}
     except RunLogError as error:
@@ -346,7 +366,8 @@ def main(arguments=None):
 
     command = {"config": options.config,
                "table": "python3 crossings/table.py " + " ".join(
-                   ["--config", options.config, "--runs", options.runs, "--benches", *options.benches])}
+                   ["--config", options.config, "--runs", options.runs, "--benches", *options.benches]
+                   + (["--cases", *options.cases] if options.cases else []))}
     sys.stdout.write(render(corners, rows, runs, options.benches, command))
 
 

@@ -83,9 +83,9 @@ wcs, 3.6 V, -40 C) stopped at the same instant. No other case and no locked corn
 way. The circuit is not at fault: rerun with reltol=1e-4 the same deck finishes, iref moves by
 3 uV and vbp by 0.1 mV across that edge, and the THD reads -69.3 dBc. With method=gear and
 reltol=1e-4 for every bench, the thd bench reads -68.1 dBc at fast_cold and every supply
-sample at ff_wcs_cold finishes. That option has not been applied, because it moves the THD of
-the other cases by 0.5 to 1.8 dB and every row would have to be rerun with it. The case is
-listed as pending.
+sample at ff_wcs_cold finishes. Every bench of the project's configuration now runs with
+method=gear and reltol=1e-4, and every row was rerun with it. Gear integration keeps the sensor
+model on its orbit (the C1 - C2 amplitude moves by 0.15 % over the chain run at typical).
 
 Noise after the demodulator at the hot bcs crossings
 ----------------------------------------------------

@@ -6,10 +6,11 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "crossings"
 
 
-def table(runs):
+def table(runs, cases=()):
     return subprocess.run(
         [sys.executable, str(ROOT / "crossings" / "table.py"),
-         "--config", "config.toml", "--runs", runs, "--benches", "loop"],
+         "--config", "config.toml", "--runs", runs, "--benches", "loop"]
+        + (["--cases", *cases] if cases else []),
         cwd=CASES, capture_output=True, text=True)
 
 
@@ -85,3 +86,16 @@ def test_failed_mismatch_sample_is_shown():
     assert lines_of(result.stdout, "pm_dm_deg") == ["89.913", "70.5"]
     assert lines_of(result.stdout, "pm_dm_deg, samples") == ["80.1 to 92.3", "**samples failed**"]
     assert "- **loop at hot, mismatch samples:** 1 of 30 runs failed: ngspice: doAnalyses" in result.stdout
+
+
+def test_named_cases_keep_their_order():
+    result = table("missed", ["hot", "cold"])
+    assert result.returncode == 0, result.stderr
+    assert lines_of(result.stdout, "phase_margin_dm_schematic (deg, at least 60)") == [
+        "**58.4 missed**", "89.91318 met"]
+
+
+def test_unknown_case_fails():
+    result = table("met", ["hot", "lukewarm"])
+    assert result.returncode != 0
+    assert "no corner named lukewarm" in result.stderr
