@@ -96,8 +96,8 @@ The front end itself gives 212.7 there, because RF falls to about 3.2 MOhm with 
 85 C. The fold over the odd harmonics adds 18 % (250.7) and the low-pass resistors add 86.0 in
 quadrature. The slow devices cost little (en 30.2 against 28.8 nV/rtHz with ff devices at the
 same passives), so this case tracks the fast corner. The band limit before the crossbar and the
-smaller low-pass resistors that the design review asks for must be checked at ss_bcs_hot, which
-is about 2 zF/rtHz worse than the fast corner.
+smaller low-pass resistors bring the estimate to 249.3 zF/rtHz there on the extracted core, and
+ss_bcs_hot is now a corner of the project's configuration, so the noise_demod row holds it.
 Generator vias under the risers
 -------------------------------
 
@@ -221,4 +221,6 @@ crossover, so more of its gate capacitance loads the amplifier output. The diffe
 at the fast corner fell from 63.3 to 60.3 degrees, against the 60 held on the schematic. Halving
 the follower to 10 um2 brings it back to 62.4 degrees (``signoff sim signoff/rhimex.toml loop
 --corner fast``, schematic). The offset at 3 sigma rises from 6.8 to 9.0 mV and the estimate
-after the demodulator at the fast corner from 247.2 to 248.3 zF/rtHz.
+after the demodulator at the fast corner from 247.2 to 248.3 zF/rtHz. These were schematic runs
+with estimated wire loads. On the extracted core the same bench reads 77.3 degrees at the fast
+corner (``signoff run signoff/rhimex.toml``).

@@ -4,9 +4,10 @@ Rhimex is a microwatt capacitive read-out channel for a Lorentz-force MEMS magne
 SG13G2. The sensor's two stators sit on the inputs of a continuous-time fully differential
 transresistance amplifier. The rotor is biased 3.0 V above the input common mode, so a change of
 C1 - C2 at the 28.3 kHz resonance becomes a current that RF (4.9 MOhm of rhigh) turns into a
-differential voltage. PMOS source followers buffer the amplifier outputs, and a square-wave
-demodulator clocked by the drive clock folds the carrier down to a voltage that an rppd and
-cap_cmim low-pass smooths. Gain and noise are stated per fF of C1 - C2.
+differential voltage. PMOS source followers buffer the amplifier outputs through a band limit
+near 100 kHz, and a square-wave demodulator clocked by the drive clock folds the carrier down to
+a voltage that an rppd and cap_cmim low-pass smooths. Gain and noise are stated per fF of
+C1 - C2.
 
 ```
  stator 1 ──┬───────────[ RF ∥ CF ]──────────────┐
@@ -27,58 +28,81 @@ times that zero.
 ## Results
 
 All figures below come from one run of `signoff run signoff/rhimex.toml`, the configuration
-that `make test` runs, with the core extracted from its layout (wiring capacitance only) and
-the bias generator, followers and demodulator as schematic netlists with junction areas. The
-channel model does not exist yet. Corners: typical (tt, 3.3 V, 27 C), slow (ss, wcs resistors
-and capacitors, 3.0 V, -40 C) and fast (ff, bcs, 3.6 V, 85 C).
+that `make test` runs, at the commit that added the crossing corners. The core (OTA, CMFB, RF
+and CF) is simulated from its extracted layout (wiring capacitance only), and the bias
+generator, followers and demodulator from their schematic netlists with junction areas.
+signoff words every verdict of this configuration "met on the schematic", because those three
+blocks are not drawn. The channel model does not exist yet.
 
-| Row | Limit | Typical | Slow | Fast | Netlist |
-|---|---|---|---|---|---|
-| noise (zF/rtHz at 28.3 kHz) | at most 250 | 157.8 | 115.6 | 212.5 | extracted core |
-| noise_typical, stretch | at most 160 | 157.8 | | | extracted core |
-| gain (mV/fF) | 1.6 to 4.0 | 2.60 | 3.77 | 1.70 | extracted core |
-| thd (dBc at 1.0 V peak) | at most -55 | -68.0 | -70.3 | -67.2 | extracted core |
-| phase_margin_dm (deg) | at least 55 | 92.6 | 92.5 | 77.7 | extracted core |
-| phase_margin_cm (deg) | at least 55 | 80.8 | 90.4 | 68.9 | extracted core |
-| offset, 3 sigma of 30 samples (mV) | within 30 | 6.3 | | | extracted core |
-| psrr, worst of 30 samples, stretch (dB) | at least 60 | 68.6 | | | extracted core |
-| supply_current (uA) | at most 40 | 17.9 | | | extracted core |
-| supply_budget, stretch (uA) | at most 20 | 17.9 | | | extracted core |
-| channel_typical (mV/fF) | 0.8 to 2.6 | 1.65 | | | extracted core and sensor model |
-| channel (mV/fF) | 0.8 to 2.6 | 1.65 | 2.38 | 1.08 | extracted core and sensor model |
-| startup (us) | at most 200 | 0.0 | 0.0 | 0.3 | extracted core |
-| model_agreement (%) | within 5 | not run | | | channel model not built |
-| dynamic_range, recorded (dB) | none | not run | | | channel model not built |
+The configuration holds the three corners of the specification, typical (tt, 3.3 V, 27 C), slow
+(ss, wcs resistors and capacitors, 3.0 V, -40 C) and fast (ff, bcs, 3.6 V, 85 C), and three
+crossings of its ranges that failed once and were mended: fast_cold (ff, bcs, 3.6 V, -40 C),
+ss_bcs_hot (ss devices, bcs passives, 3.0 V, 85 C) and ff_wcs_cold (ff devices, wcs passives,
+3.6 V, -40 C).
 
-The project's own configuration adds five rows to these, all met in the same run: both loop
-margins held to 60 degrees (77.7 differential and 68.9 common mode, both at fast), both outputs
-ending within 100 mV of vcm after start-up (12 mV worst, at slow), and the sensor model's
-C1 - C2 amplitude changing by at most 1 % over the chain run (0.16 % worst, at fast). We also
-keep the gain 5 % inside its limits (1.68 to 3.8 mV/fF), which the slow and fast corners meet
-with 3.77 and 1.70.
+| Row | Limit | Typical | Slow | Fast | fast_cold | ss_bcs_hot | ff_wcs_cold |
+|---|---|---|---|---|---|---|---|
+| noise (zF/rtHz at 28.3 kHz) | at most 250 | 157.8 | 115.6 | 212.5 | 147.9 | 213.0 | 115.3 |
+| noise_typical, stretch | at most 160 | 157.8 | | | | | |
+| gain (mV/fF) | 1.6 to 4.0 | 2.60 | 3.77 | 1.70 | 2.27 | 1.70 | 3.77 |
+| thd (dBc at 1.0 V peak) | at most -55 | -72.7 | -74.2 | -72.7 | -74.3 | -72.5 | -74.5 |
+| phase_margin_dm (deg) | at least 55 | 93.5 | 95.5 | 77.3 | 94.0 | 76.0 | 95.1 |
+| phase_margin_cm (deg) | at least 55 | 83.4 | 91.4 | 73.5 | 81.6 | 74.1 | 91.1 |
+| offset, 3 sigma of 30 samples (mV) | within 30 | 8.2 | | | | | |
+| psrr, worst of 30 samples, stretch (dB) | at least 60 | 68.6 | | | | | |
+| supply_current (uA) | at most 40 | 18.9 | | | | | |
+| supply_budget, stretch (uA) | at most 20 | 18.9 | | | | | |
+| channel_typical (mV/fF) | 0.8 to 2.6 | 1.39 | | | | | |
+| channel (mV/fF) | 0.8 to 2.6 | 1.39 | 1.95 | 0.93 | 1.29 | 0.92 | 2.00 |
+| startup (us from the start of the ramp) | at most 200 | 9.7 | 9.9 | 10.4 | 9.7 | 10.2 | 9.8 |
+| model_agreement (%) | within 5 | not run | | | | | |
+| dynamic_range, recorded (dB) | none | not run | | | | | |
+
+The project's own configuration adds six rows, all met in the same run:
+
+| Own row | Limit | Worst | Where |
+|---|---|---|---|
+| noise_demod, the estimate after the demodulator (zF/rtHz) | at most 250 | 249.3 | ss_bcs_hot |
+| phase_margin_dm_held (deg) | at least 60 | 76.0 | ss_bcs_hot |
+| phase_margin_cm_held (deg) | at least 60 | 73.5 | fast |
+| startup_level_p and startup_level_n, output against vcm after start-up (mV) | within 100 | -79.4 | ff_wcs_cold |
+| sensor_orbit, change of the C1 - C2 amplitude over the chain run (%) | at most 1 | 0.17 | ss_bcs_hot |
+
+We also keep the gain 5 % inside its limits (1.68 to 3.8 mV/fF), which every corner meets with
+1.70 to 3.77. Both planted faults of this configuration are caught in the same run.
 
 Figures printed by the same run that no row judges:
 
-| Figure | Typical | Slow | Fast |
-|---|---|---|---|
-| OTA input noise, en_nv (nV/rtHz) | 24.7 | 20.1 | 28.5 |
-| Noise after the demodulator, noise_demod_zf, an estimate (zF/rtHz) | 190 | 136 | 260 |
-| THD at the follower outputs, thd_buffered_dbc (dBc) | -28.1 | -29.7 | -26.8 |
-| Full-scale demodulation error, fullscale_demod_error_pct (%) | 0.004 | -0.003 | 0.018 |
-| Differential loop crossover (MHz) | 1.71 | 2.60 | 1.27 |
-| 5 MOhm rhigh alone in .noise against 4kT/R | 1.00 | 1.00 | 1.00 |
+| Figure | Typical | Slow | Fast | fast_cold | ss_bcs_hot | ff_wcs_cold |
+|---|---|---|---|---|---|---|
+| OTA input noise, en_nv (nV/rtHz) | 24.7 | 20.1 | 28.6 | 18.8 | 30.2 | 18.8 |
+| Noise fold over the odd harmonics, noise_fold | 1.076 | 1.066 | 1.082 | 1.083 | 1.083 | 1.065 |
+| Odd harmonics that hold 99 % of the folded noise | 11 | 7 | 13 | 11 | 13 | 7 |
+| Demodulated gain, demod_gain_mv_per_ff (mV/fF) | 1.39 | 1.96 | 0.93 | 1.28 | 0.92 | 1.97 |
+| Full-scale demodulation error, fullscale_demod_error_pct (%) | -1.66 | -1.76 | -1.56 | -1.24 | -1.83 | -1.62 |
+| Differential loop crossover (MHz) | 1.61 | 2.49 | 1.22 | 1.95 | 1.17 | 2.69 |
+| 5 MOhm rhigh alone in .noise against 4kT/R | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
+
+The offset bench also runs the drive clock with no signal. Over the 30 mismatch samples at
+typical the demodulated output reads -2.6 to +3.5 uV, which is -1.9 to +2.5 zF of C1 - C2.
 
 Notes on these figures:
 - The noise after the demodulator is an estimate from .noise of the linear front end, because
   ngspice has no periodic noise analysis and its devices are silent in transient. It folds the
-  front end's output noise at the odd harmonics and adds the low-pass resistors' noise at
-  baseband. At the fast corner it is 260 zF/rtHz, above the 250 of the front-end row, which it
-  does not judge.
-- The follower THD is the demodulator's square-wave load current through the followers' 1/gm
-  (22 to 29 kOhm). That error is in phase with the clock and proportional to the signal, so the
-  demodulated mean keeps it as a gain change, which the chain row includes.
+  noise at the crossbar input over every odd harmonic up to the 199th, weighted 1/k, and fails
+  unless the tail past the last one is under 1 %. The low-pass resistors' noise is added at
+  baseband with the demodulated gain from a short clocked transient. It meets 250 zF/rtHz by
+  0.8 % at fast and by 0.3 % at ss_bcs_hot.
+- Each follower drives the crossbar through 25 kOhm of rppd with 40 pF to ground, one pole near
+  100 kHz, so the amplifier noise near the loop crossover does not fold down with the carrier
+  harmonics. With the smaller low-pass resistors it takes the demodulated gain about 16 % below
+  the first cut's (1.39 against 1.66 mV/fF at typical in the chain row).
+- The full-scale demodulation error compares the demodulated gain at 1.0 V peak with the gain at
+  a tenth of it. At full scale the band limit draws up to about 3 uA from each follower, close
+  to its 3 uA bias, and the gain falls by 1.2 to 1.8 %.
 - Start-up also requires both outputs to end within 100 mV of vcm, so an output stuck at a rail
-  cannot pass as settled.
+  cannot pass as settled. The outputs end furthest from vcm at ff_wcs_cold (79 mV below), where
+  the CMFB's common-mode error is largest.
 
 ## Blocks
 
@@ -132,7 +156,7 @@ The picture is rendered by `make render` (layout/render.py in KLayout) from the 
 | Extracted wiring capacitance (core.wiring_fF) | 934 fF | `signoff run signoff/core.toml` |
 | DRC, kit's KLayout deck | no error | `signoff run signoff/core.toml` |
 | LVS, Magic and netgen | match | `signoff run signoff/core.toml` |
-| Differential margin of the core alone (core_margin_dm, at least 60 deg) | 95.4, 95.5 and 80.6 deg at typical, slow and fast | `signoff run signoff/core.toml` |
+| Differential margin of the core alone (core_margin_dm, at least 60 deg) | 93.5, 95.5 and 77.3 deg at typical, slow and fast | `signoff run signoff/core.toml` |
 
 signoff/core.toml judges the core alone, with the sensor at rest and 2 pF on each input and the
 followers on the feedback net (benches/core_loop.sp). Its planted fault, input_gate_swap,
@@ -140,9 +164,23 @@ straps the gate of xm1c to inn, and LVS catches it. The CMFB polarity fault of
 signoff/rhimex.toml swaps the CMFB drains in the schematic and in the layout together, because
 the benches simulate the layout.
 
-At the crossing of ss devices with bcs passives at 3.0 V and 85 C, a configuration outside CI
-(build/crossing.toml, which includes signoff/rhimex.toml and adds that corner) reads 76.5 deg
-for the differential loop and 69.6 deg for the CMFB loop on the extracted core.
+## Crossings
+
+Each block's shortest bench (loop, frontend, thd, startup, supply and chain) was run once, outside
+CI, at seven crossings of the specification's ranges: slow and hot, fast and cold, fast and hot at
+3.0 V, ss devices with bcs passives at both temperature ends, and ff devices with wcs passives at
+both ends. `make crossings` runs them from crossings/rhimex.toml, which includes the project's
+configuration, and writes doc/crossings.rst, the generated table of every case's figures and
+signoff's verdicts. Each case is one nominal run, so the psrr row, which is judged over mismatch
+samples, is printed there but not judged.
+
+The first run met every row but three cases. The thd bench at fast_cold and one supply sample at
+ff_wcs_cold stopped on a time step at a clock edge, which gear integration with reltol=1e-4 for
+every bench mended. The estimate after the demodulator read 265 zF/rtHz at ss_bcs_hot, which the
+band limit before the crossbar mended. These three cases are now corners of
+signoff/rhimex.toml. In the last `make crossings` run, on the extracted core, every binding and
+own row is met at every case. The stretch row noise_typical is shown missed at the hot cases,
+because `--corner` also applies this typical-only row there.
 
 ## Use
 
@@ -157,7 +195,7 @@ for the differential loop and 69.6 deg for the CMFB loop on the extracted core.
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and corner ranges (crossings/rhimex.toml, outside CI), then doc/crossings.rst |
 | `make model`, `make datasheet` | not built yet, they stop with an error |
 
-The project needs ngspice 45, OpenVAF, Magic, KLayout, the IHP SG13G2 PDK under $PDK_ROOT,
+The project needs ngspice 45, OpenVAF, Magic, Netgen, KLayout, the IHP SG13G2 PDK under $PDK_ROOT,
 Python 3 with numpy and pytest, and `signoff`, the sign-off tool of the machine image. The last line of
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure stands in signoff/pending, which `make test` prints. CI runs `.ci/run`, which installs
@@ -166,8 +204,7 @@ the Python packages and calls `make test`.
 ## Open items
 
 signoff/pending lists what is not met or not built: the channel model and its agreement row, the
-circuit fault that must move a figure of the model, the datasheet and the runs at the crossings
-of the specification's ranges. Three of the four planted faults are in tests/faults/: a swap of
+circuit fault that must move a figure of the model and the datasheet. Three of the four planted faults are in tests/faults/: a swap of
 the demodulator's phases, which the channel_typical row catches, a CMFB polarity swap, which the
 startup row catches, and the input gate strap of the layout, which LVS catches. The design
 review is kept in doc/design_review.rst and the design failures in doc/failures.rst.
