@@ -13,16 +13,16 @@ def main():
 
     window = whole_periods(full["time"], frequency, periods)
     time, vout, vbuf = (full[name][window] for name in ["time", "vout", "vbuf"])
-    amplitude = abs(harmonic(time, vout, frequency, 1))
 
     # The demodulated gain at full scale against the gain at the small drive shows
     # whether the transmission gates and the followers hold over the whole swing.
-    gains = []
+    amplitudes, gains = [], []
     for wave in (full, small):
         window = whole_periods(wave["time"], frequency, periods)
         fundamental = abs(harmonic(wave["time"][window], wave["vout"][window], frequency, 1))
         if not fundamental > 0:
             raise MeasureError("vout has no fundamental at fdrive")
+        amplitudes.append(fundamental)
         gains.append(demodulated_mean(wave["time"], wave["vdem"], frequency, periods) / fundamental)
     if not gains[1] > 0:
         raise MeasureError(f"the demodulated gain at the small drive is {gains[1]:.4g}, not above zero")
@@ -31,7 +31,7 @@ def main():
         "thd_dbc": thd_dbc(time, vout, frequency),
         "thd_buffered_dbc": thd_dbc(time, vbuf, frequency),
         "fullscale_demod_error_pct": 100 * (gains[0] / gains[1] - 1),
-        "amplitude_v": amplitude,
+        "amplitude_v": amplitudes[0],
     })
 
 
