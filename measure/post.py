@@ -7,14 +7,12 @@ from pathlib import Path
 from measure import MeasureError
 
 
-def options(description, periods=None, flags=None):
-    """Command line of a post script, with --periods where a default is given and on/off flags by name and help."""
+def options(description, periods=None):
+    """Command line of a post script, with --periods where a default is given."""
     parser = argparse.ArgumentParser(prog=f"python3 -m measure.{Path(sys.argv[0]).stem}", description=description)
     if periods is not None:
         parser.add_argument("--periods", type=int, default=periods, metavar="N",
                             help=f"whole periods of fdrive at the end of the record (default {periods})")
-    for name, text in (flags or {}).items():
-        parser.add_argument(f"--{name}", action="store_true", help=text)
     return parser.parse_args()
 
 
