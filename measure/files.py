@@ -34,6 +34,47 @@ def read_values(path, names=()):
 
 def read_wave(path, names=(), scale="time"):
     """Columns by name of an ngspice wrdata file (wr_singlescale, wr_vecnames) on a uniform scale."""
+    wave = _read_columns(path, names, scale)
+    _check_uniform(wave[scale], f"{path}: {scale}")
+    return wave
+
+
+def read_sweep(path, names=(), scale="frequency"):
+    """Columns by name of an ngspice wrdata file on a rising scale above zero, such as a log sweep."""
+    wave = _read_columns(path, names, scale)
+    if not wave[scale][0] > 0 or not np.all(np.diff(wave[scale]) > 0):
+        raise MeasureError(f"{path}: {scale} must rise from above zero")
+    return wave
+
+
+def read_csv(path, columns, blank=()):
+    """Numeric columns of a CSV file whose header is exactly columns; fields of blank columns may be empty (nan)."""
+    header, *rows = [line for line in _lines(path) if line.strip()]
+    found = [name.strip() for name in header.split(",")]
+    if found != list(columns):
+        raise MeasureError(f"{path}: the header must be '{','.join(columns)}', found '{header.strip()}'")
+    if not rows:
+        raise MeasureError(f"{path}: no rows under the header")
+
+    table = np.empty((len(rows), len(columns)))
+    for index, line in enumerate(rows):
+        where = f"{path} line {index + 2}"
+        fields = [field.strip() for field in line.split(",")]
+        if len(fields) != len(columns):
+            raise MeasureError(f"{where}: {len(fields)} fields under {len(columns)} columns")
+        for column, (name, field) in enumerate(zip(columns, fields)):
+            if not field and name in blank:
+                table[index, column] = np.nan
+            elif not field:
+                raise MeasureError(f"{where}: {name} is blank")
+            else:
+                table[index, column] = _number(field, where)
+    return dict(zip(columns, table.T))
+
+
+# HELPERS
+
+def _read_columns(path, names, scale):
     header, *rows = _lines(path)
     columns = header.split()
     if columns[:1] != [scale]:
@@ -54,12 +95,8 @@ def read_wave(path, names=(), scale="time"):
 
     if len(rows) < 2:
         raise MeasureError(f"{path}: {len(rows)} rows, too few to sample")
-    wave = dict(zip(columns, table.T))
-    _check_uniform(wave[scale], f"{path}: {scale}")
-    return wave
+    return dict(zip(columns, table.T))
 
-
-# HELPERS
 
 def _lines(path):
     try:

@@ -53,3 +53,22 @@ write("nan.values", [line.split(" = ")[0] + " = nan" if line.startswith("crossba
 write("text.values", [line.split(" = ")[0] + " = $&lowpass" if line.startswith("lowpass") else line for line in good])
 write("missing.values", [line for line in good if not line.startswith("crossbar_gain")])
 (CASES / "empty.values").write_text("")
+
+# SWEEPS
+# A two-pole loop gain with both poles at fu = 1 MHz, 20 points a decade from 100 Hz to 10 MHz.
+frequency = 10 ** np.linspace(2, 7, 101)
+loop = 1e6 / (1j * frequency) / (1 + 1j * frequency / 1e6)
+sweep = [" frequency dm_db dm_phase_deg"]
+sweep += [f" {f:.15e} {20 * np.log10(abs(t)): .8e} {np.degrees(np.angle(t)): .8e}" for f, t in zip(frequency, loop)]
+write("sweep.wave", sweep)
+falling = list(sweep); falling[40], falling[41] = falling[41], falling[40]; write("falling.wave", falling)
+write("zero.wave", [sweep[0], " 0.000000000000000e+00  1.0e+02 -9.0e+01"] + sweep[1:])
+
+model = ["delta_c_ff,demod_mv,transistor_mv"]
+model += [f"{c:g},{1.39 * c:.6g}," + (f"{1.4 * c:.6g}" if c in (1, 10, 100) else "") for c in (1, 2, 5, 10, 20, 50, 100, 200, 500)]
+write("sweep.csv", model)
+write("header.csv", ["delta_c_ff,demod_mv"] + [line.rsplit(",", 1)[0] for line in model[1:]])
+write("blank.csv", [model[0], "1,,1.4"] + model[2:])
+write("garbled.csv", model[:3] + [model[3].replace("6.95", "6.9.5")] + model[4:])
+write("fields.csv", model[:3] + [model[3] + ",0"] + model[4:])
+write("title.csv", model[:1])
