@@ -12,7 +12,7 @@ CROSSING_BENCHES := loop frontend thd startup supply chain
 # longest bench first, so that the three slots end together
 CROSSING_RUNS := $(foreach bench,supply chain thd frontend startup loop,$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(corner)/$(bench).status))
 
-.PHONY: all bench noise test crossings crossing-runs layout render model datasheet clean
+.PHONY: all bench noise test crossings crossing-runs layout render model model-sweep datasheet clean
 
 all: $(OSDI)
 
@@ -72,9 +72,25 @@ build/crossings/%.status: $(OSDI) $(GDS)
 		--out build/crossings/$*.out > build/crossings/$*.log 2> build/crossings/$*.err; \
 		echo $$? > $@
 
-model datasheet:
+model model-sweep:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
+
+# DATASHEET
+MODEL_SWEEP := build/model/typical/sweep.csv
+CURVES := build/datasheet/curves
+JOBS ?= 3
+
+$(MODEL_SWEEP):
+	$(MAKE) --no-print-directory model-sweep CORNER=typical
+
+# Both sign-off runs are made afresh, and the generator refuses a report whose inputs have changed since.
+datasheet: $(OSDI) $(GDS) $(MODEL_SWEEP)
+	signoff run -j $(JOBS) signoff/core.toml
+	signoff run -j $(JOBS) signoff/rhimex.toml
+	signoff sim datasheet/rhimex.toml frontend_sweep loop_sweep --corner typical,slow,fast --samples 0 \
+		-j $(JOBS) --out $(CURVES)
+	python3 -m datasheet.build --curves $(CURVES) --sweep $(MODEL_SWEEP)
 
 clean:
 	rm -rf build

@@ -193,10 +193,12 @@ because `--corner` also applies this typical-only row there.
 | `make render` | renders doc/core_layout.png from the built GDS |
 | `make test` | builds the core's GDS, runs the measurement tests, then `signoff run` on each configuration in signoff/, then the open items |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and corner ranges (crossings/rhimex.toml, outside CI), then doc/crossings.rst |
-| `make model`, `make datasheet` | not built yet, they stop with an error |
+| `make datasheet` | runs both sign-off configurations afresh, the curve benches of datasheet/rhimex.toml at typical, slow and fast, and then writes doc/datasheet.rst and its plots (needs the model sweep below) |
+| `make model`, `make model-sweep` | not built yet, they stop with an error |
 
 The project needs ngspice 45, OpenVAF, Magic, Netgen, KLayout, the IHP SG13G2 PDK under $PDK_ROOT,
-Python 3 with numpy and pytest, and `signoff`, the sign-off tool of the machine image. The last line of
+Python 3 with numpy, scipy, matplotlib and pytest (`python3 -m pip install numpy scipy matplotlib pytest`),
+and `signoff`, the sign-off tool of the machine image. The last line of
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure stands in signoff/pending, which `make test` prints. CI runs `.ci/run`, which installs
 the Python packages and calls `make test`.
