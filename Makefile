@@ -1,6 +1,6 @@
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-OSDI := build/osdi/mems.osdi
+OSDI := build/osdi/mems.osdi build/osdi/channel.osdi
 GDS := build/gds/core.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -12,11 +12,11 @@ CROSSING_BENCHES := loop frontend thd startup supply chain
 # longest bench first, so that the three slots end together
 CROSSING_RUNS := $(foreach bench,supply chain thd frontend startup loop,$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(corner)/$(bench).status))
 
-.PHONY: all bench noise test crossings crossing-runs layout render model datasheet clean
+.PHONY: all bench noise test crossings crossing-runs layout render model model-sweep datasheet clean
 
 all: $(OSDI)
 
-$(OSDI): model/mems.va
+build/osdi/%.osdi: model/%.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
@@ -72,7 +72,20 @@ build/crossings/%.status: $(OSDI) $(GDS)
 		--out build/crossings/$*.out > build/crossings/$*.log 2> build/crossings/$*.err; \
 		echo $$? > $@
 
-model datasheet:
+# channel model fitted from the block runs at CORNER, against the transistors
+model: $(OSDI) $(GDS)
+	signoff sim signoff/rhimex.toml model --corner $(CORNER) --samples 0
+	@cat build/signoff/rhimex.sim.model/spec/model/$(CORNER)/command.log
+
+# demodulated output from 1 fF of C1 - C2 to full scale on the model, three points on the transistors
+model-sweep: build/model/$(CORNER)/sweep.csv
+
+build/model/%/sweep.csv: $(OSDI) $(GDS) model/sweep.py model/bench.py model/fit.py model/sweep.toml
+	signoff sim model/sweep.toml model_sweep --corner $* --samples 0
+	mkdir -p $(dir $@)
+	cp build/signoff/sweep.sim.model_sweep/spec/model_sweep/$*/sweep.csv $@
+
+datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 

@@ -32,8 +32,8 @@ def read_values(path, names=()):
     return values
 
 
-def read_wave(path, names=(), scale="time"):
-    """Columns by name of an ngspice wrdata file (wr_singlescale, wr_vecnames) on a uniform scale."""
+def read_table(path, names=(), scale="time"):
+    """Columns by name of an ngspice wrdata file (wr_singlescale, wr_vecnames) on an increasing scale."""
     header, *rows = _lines(path)
     columns = header.split()
     if columns[:1] != [scale]:
@@ -54,7 +54,15 @@ def read_wave(path, names=(), scale="time"):
 
     if len(rows) < 2:
         raise MeasureError(f"{path}: {len(rows)} rows, too few to sample")
-    wave = dict(zip(columns, table.T))
+    table = dict(zip(columns, table.T))
+    if not np.all(np.diff(table[scale]) > 0):
+        raise MeasureError(f"{path}: {scale} does not increase")
+    return table
+
+
+def read_wave(path, names=(), scale="time"):
+    """Columns by name of an ngspice wrdata file on a uniform scale."""
+    wave = read_table(path, names, scale)
     _check_uniform(wave[scale], f"{path}: {scale}")
     return wave
 

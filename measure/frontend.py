@@ -11,6 +11,23 @@ NAMES = ["gain_v_per_ff", "crossbar_gain_v_per_ff", "onoise_v", "en_v", "lowpass
 HARMONIC = re.compile(r"crossbar_noise_v_h(\d+)")
 
 
+def demodulated_noise(path, values, demod_gain):
+    """Noise fold, harmonics that hold it, and the carrier and low-pass parts (zF/rtHz) after the demodulator.
+
+    values hold crossbar_noise_v_hK at every odd harmonic K, crossbar_gain_v_per_ff and lowpass_noise_v.
+    """
+    densities = {int(match[1]): value for name, value in values.items() if (match := HARMONIC.fullmatch(name))}
+    if not densities:
+        raise MeasureError(f"{path}: no crossbar_noise_v_h values")
+    fold, harmonics = fold_factor(densities)
+
+    # The carrier harmonics are referred through the in-phase gain to the crossbar input and the
+    # low-pass noise through the demodulated gain, which includes the crossbar's load on the filter.
+    carrier_zf = fold * input_noise_zf(densities[1], values["crossbar_gain_v_per_ff"])
+    lowpass_zf = input_noise_zf(values["lowpass_noise_v"], demod_gain)
+    return fold, harmonics, carrier_zf, lowpass_zf
+
+
 def main():
     periods = post.options("Gain, input-referred noise and the estimate after the demodulator "
                            "from frontend.values and frontend.wave.", periods=4).periods
@@ -20,19 +37,10 @@ def main():
         if not values[name] > 0:
             raise MeasureError(f"{folder / 'frontend.values'}: {name} = {values[name]} must be above zero")
 
-    densities = {int(match[1]): value for name, value in values.items() if (match := HARMONIC.fullmatch(name))}
-    if not densities:
-        raise MeasureError(f"{folder / 'frontend.values'}: no crossbar_noise_v_h values")
-    fold, harmonics = fold_factor(densities)
-
     wave = read_wave(folder / "frontend.wave", ["vdem"])
     demod_gain = demodulated_mean(wave["time"], wave["vdem"], post.frequency(), periods) / values["demod_drive_ff"]
-
-    # The carrier harmonics are referred through the in-phase gain to the crossbar input and the
-    # low-pass noise through the demodulated gain, which includes the crossbar's load on the filter.
     crossbar_gain = values["crossbar_gain_v_per_ff"]
-    carrier_zf = fold * input_noise_zf(densities[1], crossbar_gain)
-    lowpass_zf = input_noise_zf(values["lowpass_noise_v"], demod_gain)
+    fold, harmonics, carrier_zf, lowpass_zf = demodulated_noise(folder / "frontend.values", values, demod_gain)
 
     post.report({
         "gain_mv_per_ff": 1e3 * values["gain_v_per_ff"],

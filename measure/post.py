@@ -9,7 +9,7 @@ from measure import MeasureError
 
 def options(description, periods=None):
     """Command line of a post script, with --periods where a default is given."""
-    parser = argparse.ArgumentParser(prog=f"python3 -m measure.{Path(sys.argv[0]).stem}", description=description)
+    parser = argparse.ArgumentParser(prog=f"python3 -m {_module()}", description=description)
     if periods is not None:
         parser.add_argument("--periods", type=int, default=periods, metavar="N",
                             help=f"whole periods of fdrive at the end of the record (default {periods})")
@@ -18,12 +18,12 @@ def options(description, periods=None):
 
 def folder():
     """Run folder of the deck."""
-    return Path(_environment("SIGNOFF_DIR"))
+    return Path(environment("SIGNOFF_DIR"))
 
 
 def frequency():
     """Drive frequency in Hz."""
-    text = _environment("SIGNOFF_FDRIVE")
+    text = environment("SIGNOFF_FDRIVE")
     try:
         value = float(text)
     except ValueError:
@@ -49,11 +49,18 @@ def guard(main):
     try:
         main()
     except (MeasureError, OSError) as error:
-        sys.exit(f"measure.{Path(sys.argv[0]).stem}: {error}")
+        sys.exit(f"{_module()}: {error}")
 
 
-def _environment(name):
+def environment(name):
+    """A variable that signoff sets for the script, which must not be empty."""
     value = os.environ.get(name, "").strip()
     if not value:
         raise MeasureError(f"{name} is not set")
     return value
+
+
+def _module():
+    main = sys.modules["__main__"]
+    spec = getattr(main, "__spec__", None)
+    return spec.name if spec else Path(sys.argv[0]).stem

@@ -1,0 +1,111 @@
+import math
+import os
+from pathlib import Path
+
+import numpy as np
+
+from measure import MeasureError, post
+from measure.chain import demodulated_per_ff
+from measure.files import read_values
+from measure.frontend import demodulated_noise
+from model import fit
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIODS = 8                 # demodulated mean over the last whole periods of the chain run
+IDRIVE = 10e-6              # A, about 100 fF peak of C1 - C2, as in the chain bench
+FULL_SCALE_V = 1.0          # peak differential at the OTA outputs
+BANDWIDTH_HZ = 10
+
+DUT = """.subckt dut vdd vss iref vcm clk inp inn outp outn demp demn
+{body}
+.ends dut
+"""
+TRANSISTORS = "xchannel vdd vss iref vcm clk inp inn outp outn demp demn channel"
+MODEL = f"nchannel vdd vss iref vcm clk inp inn outp outn demp demn bufp bufn {fit.MODEL}"
+
+
+def level_folder(folder, name, parameters, header, netlist):
+    """A run folder for one netlist level, its dut being the transistors or the fitted model."""
+    path = folder / name
+    fit.prepare(path, header, netlist)
+    if parameters is None:
+        text = (ROOT / "circuit" / "channel.spice").read_text() + DUT.format(body=TRANSISTORS)
+    else:
+        text = fit.model_card(parameters) + DUT.format(body=MODEL)
+    (path / "dut.spice").write_text(text)
+    drive(path, IDRIVE)
+    return path
+
+
+def drive(path, current):
+    """Set the sensor's drive current for the next chain run in path."""
+    (path / "drive.spice").write_text(f".param idrive={current:.6g}\n")
+
+
+def chain(path, frequency):
+    """Demodulated output in V per fF of C1 - C2, and the C1 - C2 peak in fF, from a chain run in path."""
+    fit.run_deck(path, "chain")
+    gain, peak, _ = demodulated_per_ff(path / "chain.wave", frequency, PERIODS)
+    return gain, peak
+
+
+def dynamic_range(path, demod_gain):
+    """Front-end gain, input noise and the range in BANDWIDTH_HZ after the demodulator, from .noise on the model."""
+    fit.run_deck(path, "noise")
+    values = read_values(path / "noise.values", ["gain_v_per_ff", "crossbar_gain_v_per_ff", "onoise_v",
+                                                 "lowpass_noise_v"])
+    if not values["gain_v_per_ff"] > 0:
+        raise MeasureError(f"{path / 'noise.values'}: gain {values['gain_v_per_ff']} V/fF")
+    fold, harmonics, carrier_zf, lowpass_zf = demodulated_noise(path / "noise.values", values, demod_gain)
+    noise_demod_zf = math.hypot(carrier_zf, lowpass_zf)
+
+    # Full scale is a carrier of FULL_SCALE_V at the OTA outputs, stated in fF of C1 - C2.
+    full_scale_ff = FULL_SCALE_V / values["gain_v_per_ff"]
+    noise_zf = noise_demod_zf * math.sqrt(BANDWIDTH_HZ)
+    return {
+        "gain_mv_per_ff": 1e3 * values["gain_v_per_ff"],
+        "noise_zf": 1e6 * values["onoise_v"] / values["gain_v_per_ff"],
+        "noise_demod_zf": noise_demod_zf,
+        "noise_fold": fold,
+        "full_scale_ff": full_scale_ff,
+        "dr_db": 20 * math.log10(1e6 * full_scale_ff / noise_zf),
+    }
+
+
+def main():
+    post.options("Fit the channel model at the corner and compare it with the transistors.")
+    folder = post.folder()
+    frequency = post.frequency()
+    header, netlist = (Path(post.environment(name)) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+
+    # FIT
+    blocks = folder / "blocks"
+    fit.prepare(blocks, header, netlist)
+    fit.run_blocks(blocks)
+    parameters = fit.fit(blocks, frequency)
+
+    # CHAIN ON BOTH LEVELS
+    transistor_gain, _ = chain(level_folder(folder, "transistors", None, header, netlist), frequency)
+    model_path = level_folder(folder, "model", parameters, header, netlist)
+    model_gain, _ = chain(model_path, frequency)
+    if not transistor_gain > 0:
+        raise MeasureError(f"the transistors demodulate {transistor_gain} V/fF")
+
+    ranges = dynamic_range(model_path, model_gain)
+    figures = {
+        "demod_error_pct": 100 * (model_gain / transistor_gain - 1),
+        "transistor_mv_per_ff": 1e3 * transistor_gain,
+        "model_mv_per_ff": 1e3 * model_gain,
+        **ranges,
+        **fit.figures(parameters, frequency),
+    }
+    notes = fit.explain(parameters, frequency) + [
+        f"dr_db is an estimate: full scale {ranges['full_scale_ff']:.0f} fF of C1 - C2 (1.0 V peak at the OTA "
+        f"outputs at this corner's model gain) over the noise after the demodulator in {BANDWIDTH_HZ} Hz, "
+        "from .noise on the model folded over the odd harmonics",
+    ]
+    post.report(figures, notes)
+
+
+if __name__ == "__main__":
+    post.guard(main)

@@ -1,0 +1,170 @@
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from model import fit
+
+FDRIVE = 28.3e3
+FREQUENCY = 10 ** np.arange(1, 8.01, 0.1)
+OMEGA = 2 * np.pi * FREQUENCY
+
+# one-pole OTA with its feedback network, per side
+GM = 86e-6
+ROUT = 400e6
+COUT = 125e-15
+CIN = 560e-15
+RF = 4.9e6
+CF = 66e-15
+
+
+# HELPERS
+
+def ota_records(gm=GM, rout=ROUT, cout=COUT, cin=CIN, rf=RF, cf=CF):
+    feedback = 1 / rf + 1j * OMEGA * cf
+    output = 1 / (1 / rout + 1j * OMEGA * cout + feedback)
+    drive = {"v": (feedback - gm) / 2 * output, "i": 0.5 * (1j * OMEGA * cin + feedback)}
+    current = 0.5 * (1j * OMEGA * cin + feedback)
+    return feedback, output, drive, current
+
+
+def write_response(path, **columns):
+    names = ["frequency"] + [f"{name}_{part}" for name in columns for part in ("re", "im")]
+    rows = [" ".join(names)]
+    for index, frequency in enumerate(FREQUENCY):
+        values = [frequency] + [part for value in columns.values() for part in (value[index].real, value[index].imag)]
+        rows.append(" ".join(f"{value: .12e}" for value in values))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def write_records(folder):
+    feedback, output, drive, current = ota_records()
+    write_response(folder / "core_feedback.data", y=feedback)
+    write_response(folder / "core_output.data", z=output)
+    write_response(folder / "core_drive.data", v=drive["v"], i=drive["i"])
+    write_response(folder / "core_input.data", i=current)
+
+    band = 1 / (1 / 53e3 + 1j * OMEGA * 40e-12)
+    write_response(folder / "follower_gain.data", g=0.999 * band / 53e3)
+    write_response(folder / "follower_output.data", z=band)
+    (folder / "follower.values").write_text("out_level_v = 1.857\nin_level_v = 1.1\n")
+    write_response(folder / "demod_output.data", z=1 / (1 / 148e3 + 1j * OMEGA * 50e-12))
+
+    white, flicker = 4e-16, 5.6e-12
+    density = np.sqrt(white + flicker / np.array([2830, 28300]))
+    (folder / "otanoise.values").write_text(f"en_decade_below_v = {density[0]}\ndecade_below_hz = 2830\n"
+                                            f"en_fdrive_v = {density[1]}\nfdrive_hz = 28300\n")
+
+
+# FITS
+
+def test_one_pole_ota_gives_gm_and_gbw():
+    feedback, output, drive, current = ota_records()
+    values = fit.fit_core(FREQUENCY, feedback, output, drive, current, FDRIVE)
+    for name, known in (("gm", GM), ("rout", ROUT), ("cout", COUT), ("cin", CIN), ("rf", RF), ("cf", CF)):
+        assert values[name] == pytest.approx(known, rel=1e-4), name
+    assert fit.gbw(values) == pytest.approx(GM / (2 * np.pi * (COUT + CF)), rel=1e-4)
+
+
+def test_ota_fit_follows_half_the_gm():
+    values = fit.fit_core(FREQUENCY, *ota_records(gm=GM / 2), FDRIVE)
+    assert values["gm"] == pytest.approx(GM / 2, rel=1e-4)
+    assert fit.gbw(values) == pytest.approx(GM / 2 / (2 * np.pi * (COUT + CF)), rel=1e-4)
+
+
+def test_inverted_ota_fails():
+    feedback, output, drive, current = ota_records(gm=-GM)
+    with pytest.raises(MeasureError, match="gm"):
+        fit.fit_core(FREQUENCY, feedback, output, drive, current, FDRIVE)
+
+
+def test_one_pole():
+    response = 2.5 / (1 + 1j * FREQUENCY / 75e3)
+    value, pole = fit.one_pole(FREQUENCY, response, 10, 300e3)
+    assert value == pytest.approx(2.5, rel=1e-6)
+    assert pole == pytest.approx(75e3, rel=1e-6)
+
+
+def test_parallel_rc():
+    conductance, capacitance = fit.parallel_rc(FREQUENCY, 2e-7 + 1j * OMEGA * 90e-15, 1e3, 1e5)
+    assert conductance == pytest.approx(2e-7)
+    assert capacitance == pytest.approx(90e-15)
+
+
+def test_white_and_flicker():
+    white, flicker = 4e-16, 5.6e-12
+    frequencies = [2830, 28300]
+    white_fit, flicker_fit = fit.white_and_flicker(frequencies, np.sqrt(white + flicker / np.array(frequencies)))
+    assert white_fit == pytest.approx(white, rel=1e-6)
+    assert flicker_fit == pytest.approx(flicker, rel=1e-6)
+
+
+def test_white_noise_alone_has_no_flicker():
+    white_fit, flicker_fit = fit.white_and_flicker([2830, 28300], [2e-8, 2e-8])
+    assert white_fit == pytest.approx(4e-16, rel=1e-6)
+    assert flicker_fit == pytest.approx(0, abs=1e-20)
+
+
+def test_noise_needs_two_frequencies():
+    with pytest.raises(MeasureError, match="two distinct"):
+        fit.white_and_flicker([28300, 28300], [2e-8, 2e-8])
+
+
+# RECORDS
+
+def test_records_fit(tmp_path):
+    write_records(tmp_path)
+    values = fit.fit(tmp_path, FDRIVE)
+    assert values["gm"] == pytest.approx(GM, rel=1e-4)
+    assert values["rf"] == pytest.approx(RF, rel=1e-4)
+    assert values["gain"] == pytest.approx(0.999, rel=1e-4)
+    assert values["shift"] == pytest.approx(1.857 - 0.999 * 1.1, rel=1e-4)
+    assert values["rfollow"] == pytest.approx(53e3, rel=1e-4)
+    assert values["cband"] == pytest.approx(40e-12, rel=1e-4)
+    assert values["rlp"] == pytest.approx(74e3, rel=1e-4)
+    assert values["clp"] == pytest.approx(50e-12, rel=1e-4)
+    assert values["white"] == pytest.approx(4e-16, rel=1e-4)
+    assert values["flicker"] == pytest.approx(5.6e-12, rel=1e-4)
+    card = fit.model_card(values)
+    assert card.startswith(f".model {fit.MODEL} channel ")
+    assert f" gm={GM:.6g} " in card
+
+
+@pytest.mark.parametrize("record", ["core_output.data", "follower.values", "demod_output.data", "otanoise.values"])
+def test_missing_record_fails(tmp_path, record):
+    write_records(tmp_path)
+    (tmp_path / record).unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        fit.fit(tmp_path, FDRIVE)
+
+
+def test_garbled_record_fails(tmp_path):
+    write_records(tmp_path)
+    path = tmp_path / "core_drive.data"
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        fit.fit(tmp_path, FDRIVE)
+
+
+def test_missing_column_fails(tmp_path):
+    write_records(tmp_path)
+    feedback, _, drive, _ = ota_records()
+    write_response(tmp_path / "core_drive.data", v=drive["v"])
+    with pytest.raises(MeasureError, match="i_re"):
+        fit.fit(tmp_path, FDRIVE)
+
+
+def test_records_on_other_frequencies_fail(tmp_path):
+    write_records(tmp_path)
+    path = tmp_path / "core_output.data"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(MeasureError, match="frequencies differ"):
+        fit.fit(tmp_path, FDRIVE)
+
+
+def test_deck_error_fails(tmp_path):
+    (tmp_path / "broken.sp").write_text("broken deck\nr1 a 0 1k\nq1 a b\n.op\n.end\n")
+    with pytest.raises(MeasureError):
+        fit.run_deck(tmp_path, "broken")
