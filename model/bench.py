@@ -15,6 +15,7 @@ PERIODS = 8                 # demodulated mean over the last whole periods of th
 IDRIVE = 10e-6              # A, about 100 fF peak of C1 - C2, as in the chain bench
 FULL_SCALE_V = 1.0          # peak differential at the OTA outputs
 BANDWIDTH_HZ = 10
+VCM = 1.1                   # V, the bench's common mode
 
 DUT = """.subckt dut vdd vss iref vcm clk inp inn outp outn demp demn
 {body}
@@ -83,6 +84,7 @@ def main():
     fit.prepare(blocks, header, netlist)
     fit.run_blocks(blocks)
     parameters = fit.fit(blocks, frequency)
+    level = read_values(blocks / "core.values", ["out_level_v"])["out_level_v"]
 
     # CHAIN ON BOTH LEVELS
     transistor_gain, _ = chain(level_folder(folder, "transistors", None, header, netlist), frequency)
@@ -98,8 +100,11 @@ def main():
         "model_mv_per_ff": 1e3 * model_gain,
         **ranges,
         **fit.figures(parameters, frequency),
+        "core_out_mv": 1e3 * (level - VCM),
     }
     notes = fit.explain(parameters, frequency) + [
+        f"core_out_mv: outp against vcm at the operating point of the fit, {1e3 * (level - VCM):.1f} mV; the model "
+        "holds its outputs at vcm",
         f"dr_db is an estimate: full scale {ranges['full_scale_ff']:.0f} fF of C1 - C2 (1.0 V peak at the OTA "
         f"outputs at this corner's model gain) over the noise after the demodulator in {BANDWIDTH_HZ} Hz, "
         "from .noise on the model folded over the odd harmonics",
