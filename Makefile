@@ -1,6 +1,6 @@
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-OSDI := build/osdi/mems.osdi
+OSDI := build/osdi/mems.osdi build/osdi/channel.osdi
 GDS := build/gds/core.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -16,7 +16,7 @@ CROSSING_RUNS := $(foreach bench,supply chain thd frontend startup loop,$(foreac
 
 all: $(OSDI)
 
-$(OSDI): model/mems.va
+build/osdi/%.osdi: model/%.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
@@ -72,20 +72,28 @@ build/crossings/%.status: $(OSDI) $(GDS)
 		--out build/crossings/$*.out > build/crossings/$*.log 2> build/crossings/$*.err; \
 		echo $$? > $@
 
-model model-sweep:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+# channel model fitted from the block runs at CORNER, against the transistors
+model: $(OSDI) $(GDS)
+	signoff sim signoff/rhimex.toml model --corner $(CORNER) --samples 0
+	@cat build/signoff/rhimex.sim.model/spec/model/$(CORNER)/command.log
+
+# demodulated output from 1 fF of C1 - C2 to full scale on the model, three points on the transistors
+model-sweep: build/model/$(CORNER)/sweep.csv
+
+build/model/%/sweep.csv: $(OSDI) $(GDS) $(wildcard circuit/*.spice model/*.py model/decks/*.sp) model/sweep.toml
+	signoff sim model/sweep.toml model_sweep --corner $* --samples 0
+	mkdir -p $(dir $@)
+	cp build/signoff/sweep.sim.model_sweep/spec/model_sweep/$*/sweep.csv $@
 
 # DATASHEET
 MODEL_SWEEP := build/model/typical/sweep.csv
 CURVES := build/datasheet/curves
 JOBS ?= 3
 
-$(MODEL_SWEEP):
-	$(MAKE) --no-print-directory model-sweep CORNER=typical
-
 # Both sign-off runs are made afresh, and the generator refuses a report whose inputs have changed since.
-datasheet: $(OSDI) $(GDS) $(MODEL_SWEEP)
+datasheet: $(OSDI) $(GDS)
+	rm -f $(MODEL_SWEEP)
+	$(MAKE) --no-print-directory $(MODEL_SWEEP)
 	signoff run -j $(JOBS) signoff/core.toml
 	signoff run -j $(JOBS) signoff/rhimex.toml
 	signoff sim datasheet/rhimex.toml frontend_sweep loop_sweep --corner typical,slow,fast --samples 0 \
