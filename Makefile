@@ -88,6 +88,7 @@ build/model/%/sweep.csv: $(OSDI) $(GDS) $(wildcard circuit/*.spice model/*.py mo
 # DATASHEET
 MODEL_SWEEP := build/model/typical/sweep.csv
 CURVES := build/datasheet/curves
+MODELS := build/datasheet/model
 JOBS ?= 3
 
 # Both sign-off runs are made afresh, and the generator refuses a report whose inputs have changed since.
@@ -98,7 +99,8 @@ datasheet: $(OSDI) $(GDS)
 	signoff run -j $(JOBS) signoff/rhimex.toml
 	signoff sim datasheet/rhimex.toml frontend_sweep loop_sweep --corner typical,slow,fast --samples 0 \
 		-j $(JOBS) --out $(CURVES)
-	python3 -m datasheet.build --curves $(CURVES) --sweep $(MODEL_SWEEP)
+	signoff sim signoff/rhimex.toml model --corner typical,slow,fast --samples 0 -j $(JOBS) --out $(MODELS)
+	python3 -m datasheet.build --curves $(CURVES) --sweep $(MODEL_SWEEP) --model $(MODELS)
 
 clean:
 	rm -rf build

@@ -25,6 +25,34 @@ from matplotlib import pyplot as plt
 GENERATOR = "make datasheet (python3 -m datasheet.build)"
 CURVE_CORNERS = ["typical", "slow", "fast"]
 MODEL_COLUMNS = ["delta_c_ff", "demod_mv", "transistor_mv"]
+MODEL_RUN = "signoff sim signoff/rhimex.toml model --corner typical,slow,fast --samples 0"
+SWEEP_FIGURES = ["full_scale_ff", "model_fullscale_mv", "transistor_fullscale_mv", "model_linearity_pct",
+                 "transistor_compression_pct", "fullscale_error_pct"]
+MODEL_FIGURES = [  # name, label, format
+    ("demod_error_pct", "Demodulated output, model against transistors (%)", "{:+.2f}"),
+    ("transistor_mv_per_ff", "Transistors, chain (mV/fF)", "{:.3f}"),
+    ("model_mv_per_ff", "Model, chain (mV/fF)", "{:.3f}"),
+    ("gain_mv_per_ff", "Model transresistance at fdrive (mV/fF)", "{:.3f}"),
+    ("noise_zf", "Model input-referred noise at fdrive (zF/rtHz)", "{:.1f}"),
+    ("noise_demod_zf", "Model noise after the demodulator, estimate (zF/rtHz)", "{:.1f}"),
+    ("full_scale_ff", "Full scale, 1.0 V peak at the OTA outputs (fF)", "{:.0f}"),
+    ("dr_db", "Dynamic range in 10 Hz, estimate (dB)", "{:.1f}"),
+    ("gm_us", "OTA gm (uS)", "{:.2f}"),
+    ("gbw_mhz", "OTA GBW with its load (MHz)", "{:.1f}"),
+    ("rout_mohm", "OTA output resistance (MOhm)", "{:.0f}"),
+    ("cout_ff", "OTA output load less CF (fF)", "{:.1f}"),
+    ("cin_ff", "Input capacitance of the core (fF)", "{:.0f}"),
+    ("rf_mohm", "RF (MOhm)", "{:.3f}"),
+    ("cf_ff", "CF, effective at the carrier (fF)", "{:.1f}"),
+    ("en_white_nv", "en, white part (nV/rtHz)", "{:.1f}"),
+    ("en_fdrive_nv", "en at fdrive (nV/rtHz)", "{:.1f}"),
+    ("follower_gain", "Follower gain", "{:.4f}"),
+    ("follower_rout_kohm", "Follower output resistance (kOhm)", "{:.1f}"),
+    ("band_cap_pf", "Band-limit capacitor (pF)", "{:.1f}"),
+    ("lowpass_r_kohm", "Low-pass resistor, each side (kOhm)", "{:.1f}"),
+    ("lowpass_c_pf", "Low-pass capacitor across the outputs (pF)", "{:.1f}"),
+    ("core_out_mv", "Core output against vcm in the fit (mV)", "{:.1f}"),
+]
 DPI = 100
 PLOT_LIMIT = 200_000  # bytes
 CHAIN_PERIODS = 8  # as measure.chain averages
@@ -489,6 +517,15 @@ def plot_model(table, channel_gain, path, run):
     return int(points.sum())
 
 
+def model_log(path, names):
+    """Figures that a model command printed, each of names present."""
+    wanted = [name if isinstance(name, str) else name[0] for name in names]
+    try:
+        return read_values(path, wanted)
+    except MeasureError as error:
+        raise DatasheetError(f"{error}; run the model first") from None
+
+
 # TEXT
 
 def list_table(header, lines, widths, title=""):
@@ -526,6 +563,10 @@ def main(arguments=None):
     parser.add_argument("--curves", default="build/datasheet/curves",
                         help="--out folder of signoff sim datasheet/rhimex.toml frontend_sweep loop_sweep")
     parser.add_argument("--sweep", default="build/model/typical/sweep.csv")
+    parser.add_argument("--sweep-log", default="build/signoff/sweep.sim.model_sweep/spec/model_sweep/typical/command.log",
+                        help="log of the model sweep, with its printed figures")
+    parser.add_argument("--model", default="build/datasheet/model",
+                        help="--out folder of signoff sim signoff/rhimex.toml model --corner typical,slow,fast")
     parser.add_argument("--layout", default="doc/core_layout.png")
     parser.add_argument("--out", default="doc")
     parser.add_argument("--staging", default="build/datasheet/staging")
@@ -551,6 +592,9 @@ def write(options):
     revision = commit()
 
     model = read_model_sweep(options.sweep)
+    sweep_figures = model_log(options.sweep_log, SWEEP_FIGURES)
+    fits = {corner: model_log(Path(options.model) / "spec" / "model" / corner / "command.log", MODEL_FIGURES)
+            for corner in CURVE_CORNERS}
     layout = Path(options.layout)
     if not layout.is_file():
         raise DatasheetError(f"{layout}: missing, run make render")
@@ -634,7 +678,8 @@ def write(options):
                   pins=pins, diagram=diagram, revision=revision, fdrive=fdrive, plots=plots,
                   signoff_run=signoff_run, curve_run=curve_run, signoff_level=signoff_level,
                   curve_level=curve_level, frontend=frontend, thd=thd, margins=margins,
-                  transistor_points=transistor_points, layout=layout, sweep=options.sweep)
+                  transistor_points=transistor_points, layout=layout, sweep=options.sweep,
+                  sweep_figures=sweep_figures, fits=fits, model_level=level_label(netlist_level(Path(options.model) / "netlists")))
     (staging / "datasheet.rst").write_text(text)
     for path in [*plots.values(), staging / "datasheet.rst"]:
         shutil.move(path, out / path.name)
@@ -794,6 +839,35 @@ def render(**facts):
                          f"Demodulated output against C1 - C2 amplitude. Run: ``make model-sweep CORNER=typical``, "
                          f"channel model ({facts['sweep']}).")
 
+    text += heading("Channel model", "-")
+    fits = facts["fits"]
+    text += paragraph(
+        "model/channel.va is a continuous-time Verilog-A model of the channel. The OTA is a transconductance",
+        "with an output resistance and one output pole, in the same feedback with RF and CF as the",
+        "transistors. The input noise has a white and a flicker part, and RF and the low-pass resistors carry",
+        "their thermal noise. The followers are a gain with an output resistance and the band-limit",
+        "capacitor, and the demodulator multiplies the signal by a tanh of the clock.",
+        "model/fit.py takes every parameter from short .op, .ac and .noise runs of the blocks at the corner,",
+        "and the model bench then runs the chain with the sensor model around the transistors and around",
+        "the model.")
+    text += list_table(["Figure", *CURVE_CORNERS],
+                       [[label, *[form.format(fits[corner][name]) for corner in CURVE_CORNERS]]
+                        for name, label, form in MODEL_FIGURES], [40] + [12] * len(CURVE_CORNERS))
+    text += paragraph(
+        f"Run: ``{MODEL_RUN}``, blocks from {facts['model_level']}, chain on both levels.",
+        "The dynamic range is an estimate. Its full scale is a carrier of 1.0 V peak at the OTA outputs at",
+        "the corner's model gain, and its noise is the model's .noise at the crossbar input folded over the",
+        "odd harmonics, with the low-pass noise added, in a 10 Hz bandwidth.")
+    sweep = facts["sweep_figures"]
+    text += paragraph(
+        f"The amplitude sweep at typical takes the model to full scale ({sweep['full_scale_ff']:.0f} fF).",
+        f"There the model gives {sweep['model_fullscale_mv']:.1f} mV and the transistors",
+        f"{sweep['transistor_fullscale_mv']:.1f} mV, {sweep['fullscale_error_pct']:+.2f} % apart.",
+        f"The model's output per fF stays within {sweep['model_linearity_pct']:.2f} % of its value at 10 fF,",
+        "which is the sensor model's own non-linearity, while the transistors' output per fF at full scale",
+        f"is {sweep['transistor_compression_pct']:+.2f} % from theirs at 10 fF.",
+        f"Run: ``make model-sweep CORNER=typical``, read from {facts['sweep']}.")
+
     text += heading("Layout", "-")
     text += paragraph("The core (OTA, CMFB, RF and CF) is drawn in Magic from the PDK's device generators.",
                       f"The figures come from ``signoff run signoff/core.toml``, whose verdict was {core['verdict']}.")
@@ -819,6 +893,7 @@ def render(**facts):
         "  extraction.",
         f"- ``{facts['curve_run']}``, {level_label(facts['curve_level'])}, for the other curves.",
         f"- ``make model-sweep CORNER=typical``, the channel model, read from {facts['sweep']}.",
+        f"- ``{MODEL_RUN}``, the model fit and its agreement at three corners.",
         "",
     ]
     text += paragraph("What was not run or is not shown:")
