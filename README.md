@@ -28,11 +28,13 @@ times that zero.
 ## Results
 
 All figures below come from one run of `signoff run signoff/rhimex.toml`, the configuration
-that `make test` runs, at the commit that added the crossing corners. The core (OTA, CMFB, RF
+that `make test` runs, at the commit that planted the fault of the channel model. Its verdict
+was SIGNOFF PASS. The core (OTA, CMFB, RF
 and CF) is simulated from its extracted layout (wiring capacitance only), and the bias
 generator, followers and demodulator from their schematic netlists with junction areas.
 signoff words every verdict of this configuration "met on the schematic", because those three
-blocks are not drawn. The channel model does not exist yet.
+blocks are not drawn. The channel model's rows compare
+the model with these netlists.
 
 The configuration holds the three corners of the specification, typical (tt, 3.3 V, 27 C), slow
 (ss, wcs resistors and capacitors, 3.0 V, -40 C) and fast (ff, bcs, 3.6 V, 85 C), and three
@@ -55,8 +57,8 @@ ss_bcs_hot (ss devices, bcs passives, 3.0 V, 85 C) and ff_wcs_cold (ff devices, 
 | channel_typical (mV/fF) | 0.8 to 2.6 | 1.39 | | | | | |
 | channel (mV/fF) | 0.8 to 2.6 | 1.39 | 1.95 | 0.93 | 1.29 | 0.92 | 2.00 |
 | startup (us from the start of the ramp) | at most 200 | 9.7 | 9.9 | 10.4 | 9.7 | 10.2 | 9.8 |
-| model_agreement (%) | within 5 | not run | | | | | |
-| dynamic_range, recorded (dB) | none | not run | | | | | |
+| model_agreement (%) | within 5 | +0.34 | | | | | |
+| dynamic_range, recorded, estimate (dB) | none | 116.5 | | | | | |
 
 The project's own configuration adds six rows, all met in the same run:
 
@@ -69,7 +71,7 @@ The project's own configuration adds six rows, all met in the same run:
 | sensor_orbit, change of the C1 - C2 amplitude over the chain run (%) | at most 1 | 0.17 | ss_bcs_hot |
 
 We also keep the gain 5 % inside its limits (1.68 to 3.8 mV/fF), which every corner meets with
-1.70 to 3.77. Both planted faults of this configuration are caught in the same run.
+1.70 to 3.77. All three planted faults of this configuration are caught in the same run.
 
 Figures printed by the same run that no row judges:
 
@@ -100,6 +102,10 @@ Notes on these figures:
 - The full-scale demodulation error compares the demodulated gain at 1.0 V peak with the gain at
   a tenth of it. At full scale the band limit draws up to about 3 uA from each follower, close
   to its 3 uA bias, and the gain falls by 1.2 to 1.8 %.
+- The thd bench also prints thd_buffered_dbc, -17.3 to -19.3 dBc over the six corners. It is
+  taken at the crossbar input, which carries the low-pass current chopped by the crossbar through
+  the band limit, so its odd harmonics are the demodulator's switched load and not the followers'
+  distortion. No row uses it.
 - Start-up also requires both outputs to end within 100 mV of vcm, so an output stuck at a rail
   cannot pass as settled. The outputs end furthest from vcm at ff_wcs_cold (79 mV below), where
   the CMFB's common-mode error is largest.
@@ -125,6 +131,58 @@ The sensor model, model/mems.va, is a Verilog-A mass-spring-damper compiled with
 parallel-plate stators, smooth stoppers, a Lorentz force from the drive current and Q = 1000. It
 starts on the steady orbit of a 10 uA square-wave drive at 28.3 kHz, so the bench must drive its
 spring ends in antiphase around the rotor bias with exactly that current and bound the time step.
+
+## Channel model
+
+model/channel.va is a continuous-time Verilog-A model of the channel, compiled by OpenVAF. It has
+the ports of the `channel` subcircuit, with the follower outputs bufp and bufn as two more.
+- The OTA is a transconductance gm with an output resistance and one output pole, in the same
+  fully differential feedback with RF and CF as the transistors, so the stators and the core's
+  input capacitance set the feedback factor as they do there. An ideal CMFB holds the output
+  common mode at vcm.
+- The OTA input noise is a white and a flicker source, and RF carries its thermal noise.
+- Each follower is a gain and a level shift behind its output resistance, with the band-limit
+  capacitor at its output.
+- The demodulator multiplies the follower outputs by tanh((v(clk) - vdd/2)/w) with w = 50 mV,
+  which is 1 ns of the 20 ns clock edge. Each low-pass resistor carries its thermal noise, and
+  its current is drawn from the follower that the smooth crossbar connects.
+
+model/fit.py runs four short decks (model/decks/) on the blocks at the corner, through the
+header and netlists that signoff gives the model bench, and fits every parameter:
+
+| Parameter | Block run | Fit |
+|---|---|---|
+| RF, CF | core, fbp driven, inputs held | G + jwC of the feedback admittance from fdrive/3 to 3 fdrive |
+| gm, rout | core, inputs driven, then an output current | output current per volt at 10 Hz, output admittance at 10 Hz less RF |
+| cout (and so the GBW) | core with its follower load | output admittance less RF and CF from fdrive/3 to 3 fdrive |
+| cin | core, inputs driven, outputs held | input current less RF and CF |
+| white and flicker input noise | core as a unity-gain follower | .noise at fdrive and a decade below |
+| follower gain, shift, rout, band-limit capacitor | buffer, unloaded | .op and .ac at 10 Hz, one pole fitted to the output impedance |
+| low-pass resistor and capacitor | demodulator, crossbar held | one pole fitted to the output impedance |
+
+CF comes out near 67 fF at typical, not the drawn 90 fF, because RF's body capacitance to the
+substrate returns part of the feedback current to ground. Fitting at the carrier keeps that in
+the model.
+
+The model bench (`python3 -m model.bench`, a command bench of signoff/rhimex.toml) fits the
+model, runs the chain deck with the sensor model around the transistors and again around the
+model, and prints the fitted parameters with the agreement. It also runs .noise on the model with
+the sensor at rest and folds the crossbar-input noise over the odd harmonics as the front-end
+bench does. dr_db is the full scale, a carrier of 1.0 V peak at the OTA outputs at the corner's
+model gain (383 fF of C1 - C2 at typical), over that noise in a 10 Hz bandwidth. It is an
+estimate.
+
+At typical the sign-off run above gives a demodulated output of 1.392 mV/fF on the model against
+1.387 on the transistors (+0.34 %), 157.5 zF/rtHz of model input noise against 157.8 on the
+transistors, and 116.5 dB of dynamic range. `make model CORNER=slow` and `CORNER=fast` print the
+same record at the other corners, and doc/datasheet.rst tabulates all three.
+
+The planted fault tail_mirror_ratio draws the tail-unit diode of the bias generator twice as
+wide. The OTA tail then gets about half its current, the CMFB runs out of range, and the channel's
+outputs leave vcm, so the transistors demodulate almost nothing. The fit, made with the core's
+inputs held at 1.1 V, follows the slip: in the fault's run gm falls from 86.4 to 48.8 uS, the GBW
+from 71.4 to 38.0 MHz, en at fdrive rises from 24.7 to 33.6 nV/rtHz and the core's output sits
+1.0 V above vcm. The model still demodulates 1.38 mV/fF, and model_agreement catches the fault.
 
 ## Layout
 
@@ -186,15 +244,16 @@ because `--corner` also applies this typical-only row there.
 
 | Command | What it does |
 |---|---|
-| `make` | compiles the sensor model to build/osdi/mems.osdi |
+| `make` | compiles the sensor and channel models into build/osdi/ |
 | `make bench CORNER=slow` | chain bench: sensor model, whole channel, demodulated output per fF |
 | `make noise CORNER=fast` | front-end bench: .noise converted to zF/rtHz at 28.3 kHz |
 | `make layout` | draws the core, then DRC, LVS and extraction (`signoff run signoff/core.toml`), prints its area and wiring capacitance, and reruns the loop and front-end benches at typical |
 | `make render` | renders doc/core_layout.png from the built GDS |
 | `make test` | builds the core's GDS, runs the measurement tests, then `signoff run` on each configuration in signoff/, then the open items |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and corner ranges (crossings/rhimex.toml, outside CI), then doc/crossings.rst |
-| `make datasheet` | runs both sign-off configurations afresh, the curve benches of datasheet/rhimex.toml at typical, slow and fast, and then writes doc/datasheet.rst and its plots (needs the model sweep below) |
-| `make model`, `make model-sweep` | not built yet, they stop with an error |
+| `make model CORNER=slow` | fits the channel model at the corner, runs the chain on the transistors and on the model, and prints the fitted parameters with the agreement |
+| `make model-sweep CORNER=typical` | demodulated output from 1 fF of C1 - C2 to full scale on the model, with three transistor points (model/sweep.toml, outside CI), into build/model/CORNER/sweep.csv |
+| `make datasheet` | the model sweep, both sign-off configurations afresh, the curve benches of datasheet/rhimex.toml and the model at typical, slow and fast, then doc/datasheet.rst and its plots |
 
 The project needs ngspice 45, OpenVAF, Magic, Netgen, KLayout, the IHP SG13G2 PDK under $PDK_ROOT,
 Python 3 with numpy, scipy, matplotlib and pytest (`python3 -m pip install numpy scipy matplotlib pytest`),
@@ -205,8 +264,8 @@ the Python packages and calls `make test`.
 
 ## Open items
 
-signoff/pending lists what is not met or not built: the channel model and its agreement row, the
-circuit fault that must move a figure of the model and the datasheet. Three of the four planted faults are in tests/faults/: a swap of
-the demodulator's phases, which the channel_typical row catches, a CMFB polarity swap, which the
-startup row catches, and the input gate strap of the layout, which LVS catches. The design
+signoff/pending lists what is not met or not built. The four planted faults are in tests/faults/:
+a swap of the demodulator's phases, which the channel_typical row catches, a CMFB polarity swap,
+which the startup row catches, the tail mirror slip, which model_agreement catches, and the input
+gate strap of the layout, which LVS catches. The design
 review is kept in doc/design_review.rst and the design failures in doc/failures.rst.
