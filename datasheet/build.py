@@ -76,7 +76,7 @@ DECIMALS = {"zF/rtHz": 1, "mV/fF": 2, "dBc": 1, "deg": 1, "mV": 1, "dB": 1, "uA"
 
 COLOURS = {"typical": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
 
-STRETCH_NOTE = re.compile(r"^stretch row (\w+), (met|missed|not measured)(?: on the ([a-z ]+?))?: (.*)$")
+STRETCH_NOTE = re.compile(r"^stretch row (\w+), (met|missed|measured|not measured)(?: on the ([a-z ]+?))?: (.*)$")
 
 
 class DatasheetError(Exception):
@@ -259,7 +259,8 @@ def results(config, report, values, report_path):
         elif name in stretch:
             verdict, _, detail = stretch[name]
             measured = verdict != "not measured"
-            entry["verdict"] = verdict
+            # a row with no limit is only recorded
+            entry["verdict"] = "recorded" if verdict == "measured" else verdict
             entry["reason"] = detail
         else:
             raise DatasheetError(f"{report_path}: row {name} is neither judged nor noted")
@@ -756,7 +757,7 @@ def render(**facts):
             verdict = "open" if entry.get("pending") else verdict
         else:
             cells = [entry["cells"].get(corner, "") for corner in corners]
-        lines.append([label, entry["limit"], *cells, verdict if verdict == "met" else f"**{verdict}**"])
+        lines.append([label, entry["limit"], *cells, verdict if verdict in ("met", "recorded") else f"**{verdict}**"])
     text += list_table(["Row", "Limit", *corners, "Verdict"], lines, [24, 10] + [9] * len(corners) + [9])
     if reasons:
         text += reasons + [""]

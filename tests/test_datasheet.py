@@ -50,6 +50,22 @@ def test_rows_not_measured_say_why():
     assert table["dynamic_range"]["verdict"] == "not measured"
 
 
+def test_a_row_with_no_limit_is_recorded(tmp_path):
+    copy(tmp_path)
+    report = json.loads((tmp_path / "report.json").read_text())
+    notes = report["checks"]["spec"]["notes"]
+    notes[:] = [note for note in notes if "dynamic_range" not in note]
+    notes.append("stretch row dynamic_range, measured on the schematic: 116.547 dB (no limit) at typical")
+    report["figures"]["spec.dynamic_range"] = 116.547
+    (tmp_path / "report.json").write_text(json.dumps(report))
+    with open(tmp_path / "values.csv", "a") as values:
+        values.write("dynamic_range,typical,116.547,dB,schematic\n")
+    _, rows = judged(tmp_path)
+    row = {row["name"]: row for row in rows}["dynamic_range"]
+    assert row["verdict"] == "recorded"
+    assert row["cells"] == {"typical": "116.5"}
+
+
 @pytest.mark.parametrize("order", [[77.3667, 68.6459, 75.7636], [68.6459, 77.3667, 75.7636]])
 def test_worst_sample_is_the_lowest_of_a_lower_limit(tmp_path, order):
     copy(tmp_path)
