@@ -680,7 +680,7 @@ def write(options):
                   signoff_run=signoff_run, curve_run=curve_run, signoff_level=signoff_level,
                   curve_level=curve_level, frontend=frontend, thd=thd, margins=margins,
                   transistor_points=transistor_points, layout=layout, sweep=options.sweep,
-                  sweep_figures=sweep_figures, fits=fits, model_level=level_label(netlist_level(Path(options.model) / "netlists")))
+                  sweep_figures=sweep_figures, sweep_last=float(model["delta_c_ff"][-1]), fits=fits, model_level=level_label(netlist_level(Path(options.model) / "netlists")))
     (staging / "datasheet.rst").write_text(text)
     for path in [*plots.values(), staging / "datasheet.rst"]:
         shutil.move(path, out / path.name)
@@ -861,12 +861,15 @@ def render(**facts):
         "odd harmonics, with the low-pass noise added, in a 10 Hz bandwidth.")
     sweep = facts["sweep_figures"]
     text += paragraph(
-        f"The amplitude sweep at typical takes the model to full scale ({sweep['full_scale_ff']:.0f} fF).",
+        "The amplitude sweep at typical scales the sensor's drive current up to full scale, the",
+        f"{sweep['full_scale_ff']:.0f} fF of C1 - C2 that give 1.0 V peak at the OTA outputs, where the sensor",
+        f"model reaches {facts['sweep_last']:.0f} fF.",
         f"There the model gives {sweep['model_fullscale_mv']:.1f} mV and the transistors",
         f"{sweep['transistor_fullscale_mv']:.1f} mV, {sweep['fullscale_error_pct']:+.2f} % apart.",
-        f"The model's output per fF stays within {sweep['model_linearity_pct']:.2f} % of its value at 10 fF,",
-        "which is the sensor model's own non-linearity, while the transistors' output per fF at full scale",
-        f"is {sweep['transistor_compression_pct']:+.2f} % from theirs at 10 fF.",
+        f"The model's output per fF stays within {sweep['model_linearity_pct']:.2f} % of its value at 10 fF.",
+        "Its channel is linear in the signal, so that spread comes from the sensor model.",
+        f"The transistors' output per fF at full scale is {sweep['transistor_compression_pct']:+.2f} % from",
+        "theirs at 10 fF.",
         f"Run: ``make model-sweep CORNER=typical``, read from {facts['sweep']}.")
 
     text += heading("Layout", "-")
