@@ -52,7 +52,7 @@ test: $(OSDI) $(GDS)
 	python3 -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 
 # each block's shortest bench at every crossing of the supply, temperature and corner ranges
 crossings: $(OSDI) $(GDS)

@@ -110,6 +110,9 @@ Notes on these figures:
   cannot pass as settled. The outputs end furthest from vcm at ff_wcs_cold (79 mV below), where
   the CMFB's common-mode error is largest.
 
+The datasheet, doc/datasheet.rst, is generated with its plots by `make datasheet` from fresh
+runs, and names the run and netlist level of every figure.
+
 ## Blocks
 
 | Block | File | Ports |
@@ -264,7 +267,8 @@ the Python packages and calls `make test`.
 
 ## Open items
 
-signoff/pending lists what is not met or not built. The four planted faults are in tests/faults/:
+signoff/pending lists what is not met or not built, and it is empty: every row of the
+specification is met and every part is built. The four planted faults are in tests/faults/:
 a swap of the demodulator's phases, which the channel_typical row catches, a CMFB polarity swap,
 which the startup row catches, the tail mirror slip, which model_agreement catches, and the input
 gate strap of the layout, which LVS catches. The design
