@@ -15,8 +15,9 @@ import matplotlib
 import numpy as np
 
 from measure import MeasureError
-from measure.files import read_csv, read_sweep, read_values, read_wave
-from measure.periodic import demodulated_mean, harmonic, whole_periods
+from measure.chain import demodulated_per_ff
+from measure.files import read_csv, read_sweep, read_values
+from measure.periodic import whole_periods
 from measure.sweep import phase_margin, value_at
 
 matplotlib.use("Agg")
@@ -442,18 +443,18 @@ def plot_loop(curves, path, run):
     return margins
 
 
-def plot_chain(waves, fdrive, path, run):
+def plot_chain(records, fdrive, path, run):
     figure, (sensor, output) = plt.subplots(2, 1, figsize=(7, 5.6), sharex=True)
     gains = {}
-    for corner, wave in waves.items():
-        time, vdem, plate = wave["time"], wave["vdem"], wave["dc"]
+    for corner, record in records.items():
         try:
-            window = whole_periods(time, fdrive, CHAIN_PERIODS)
-            peak = abs(harmonic(time[window], plate[window], fdrive, 1))
-            mean = demodulated_mean(time, vdem, fdrive, CHAIN_PERIODS)
+            gain, peak, wave = demodulated_per_ff(record, fdrive, CHAIN_PERIODS)
+            window = whole_periods(wave["time"], fdrive, CHAIN_PERIODS)
         except MeasureError as error:
             raise DatasheetError(f"chain at {corner}: {error}") from None
-        gains[corner] = 1e3 * mean / peak
+        time, vdem, plate = wave["time"], wave["vdem"], wave["dc"]
+        mean = gain * peak
+        gains[corner] = 1e3 * gain
         colour = COLOURS[corner]
         if corner == "typical":
             sensor.plot(1e6 * time, plate, color=colour, linewidth=0.8, label=f"{corner}, {peak:.1f} fF peak")
@@ -520,9 +521,8 @@ def plot_model(table, channel_gain, path, run):
 
 def model_log(path, names):
     """Figures that a model command printed, each of names present."""
-    wanted = [name if isinstance(name, str) else name[0] for name in names]
     try:
-        return read_values(path, wanted)
+        return read_values(path, names)
     except MeasureError as error:
         raise DatasheetError(f"{error}; run the model first") from None
 
@@ -594,7 +594,8 @@ def write(options):
 
     model = read_model_sweep(options.sweep)
     sweep_figures = model_log(options.sweep_log, SWEEP_FIGURES)
-    fits = {corner: model_log(Path(options.model) / "spec" / "model" / corner / "command.log", MODEL_FIGURES)
+    fits = {corner: model_log(Path(options.model) / "spec" / "model" / corner / "command.log",
+                              [name for name, _, _ in MODEL_FIGURES])
             for corner in CURVE_CORNERS}
     layout = Path(options.layout)
     if not layout.is_file():
@@ -651,10 +652,8 @@ def write(options):
     loop = read_curves(options.curves, "loop_sweep", "loop.wave", ["dm_db", "dm_phase_deg", "cm_db", "cm_phase_deg"])
     margins = plot_loop(loop, plots["loop"], stamp(curve_run, level_label(curve_level)))
 
-    chain_waves = {}
-    for corner in CURVE_CORNERS:
-        chain_waves[corner] = read_wave(run_folder / "spec" / "chain" / corner / "chain.wave", ["vdem", "dc"])
-    chain_gains = plot_chain(chain_waves, fdrive, plots["chain"], stamp(signoff_run, level_label(signoff_level)))
+    chain_records = {corner: run_folder / "spec" / "chain" / corner / "chain.wave" for corner in CURVE_CORNERS}
+    chain_gains = plot_chain(chain_records, fdrive, plots["chain"], stamp(signoff_run, level_label(signoff_level)))
 
     channel_gain = float(values[("channel_typical", "typical")][0][0])
     transistor_points = plot_model(model, channel_gain, plots["model"],

@@ -85,8 +85,8 @@ def fit_core(frequency, feedback, output, drive, current, fdrive):
     """RF, CF, gm, rout, cout and cin per side from the core's four .ac runs.
 
     feedback is the current into a held input per volt on fbp, output the impedance at outp
-    for a differential drive, drive the outp voltage and current for inputs driven at +-0.5 V,
-    and current the input current with the outputs held.
+    for a differential drive, drive the outp voltage for inputs driven at +-0.5 V, and current
+    the input current with the outputs held.
     """
     low, high = BAND[0] * fdrive, BAND[1] * fdrive
     conductance, cf = parallel_rc(frequency, feedback, low, high)
@@ -95,7 +95,7 @@ def fit_core(frequency, feedback, output, drive, current, fdrive):
 
     # KCL at outp: -gm/2 + Yf/2 = v (Yo + Yf), with 1/z = Yo + Yf
     loaded = 1 / output - feedback
-    transconductance = feedback - 2 * drive["v"] / output
+    transconductance = feedback - 2 * drive / output
     _, cout = parallel_rc(frequency, loaded, low, high)
     shunt = (current - 0.5 * feedback) / 0.5
     _, cin = parallel_rc(frequency, shunt, low, high)
@@ -170,7 +170,7 @@ def fit(folder, fdrive):
     parameters = fit_core(
         frequency, feedback["y"],
         _same(frequency, folder / "core_output.data", ["z"])["z"],
-        _same(frequency, folder / "core_drive.data", ["v", "i"]),
+        _same(frequency, folder / "core_drive.data", ["v"])["v"],
         _same(frequency, folder / "core_input.data", ["i"])["i"],
         fdrive)
 

@@ -22,7 +22,7 @@ CF = 66e-15
 def ota_records(gm=GM, rout=ROUT, cout=COUT, cin=CIN, rf=RF, cf=CF):
     feedback = 1 / rf + 1j * OMEGA * cf
     output = 1 / (1 / rout + 1j * OMEGA * cout + feedback)
-    drive = {"v": (feedback - gm) / 2 * output, "i": 0.5 * (1j * OMEGA * cin + feedback)}
+    drive = (feedback - gm) / 2 * output
     current = 0.5 * (1j * OMEGA * cin + feedback)
     return feedback, output, drive, current
 
@@ -40,7 +40,7 @@ def write_records(folder):
     feedback, output, drive, current = ota_records()
     write_response(folder / "core_feedback.data", y=feedback)
     write_response(folder / "core_output.data", z=output)
-    write_response(folder / "core_drive.data", v=drive["v"], i=drive["i"])
+    write_response(folder / "core_drive.data", v=drive)
     write_response(folder / "core_input.data", i=current)
 
     band = 1 / (1 / 53e3 + 1j * OMEGA * 40e-12)
@@ -149,9 +149,9 @@ def test_garbled_record_fails(tmp_path):
 
 def test_missing_column_fails(tmp_path):
     write_records(tmp_path)
-    feedback, _, drive, _ = ota_records()
-    write_response(tmp_path / "core_drive.data", v=drive["v"])
-    with pytest.raises(MeasureError, match="i_re"):
+    _, _, drive, _ = ota_records()
+    write_response(tmp_path / "core_drive.data", w=drive)
+    with pytest.raises(MeasureError, match="v_re"):
         fit.fit(tmp_path, FDRIVE)
 
 

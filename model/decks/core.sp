@@ -66,9 +66,7 @@ alter @vinn[acphase] = 180
 ac dec 10 10 100meg
 let v_re = real(v(outp))
 let v_im = imag(v(outp))
-let i_re = real(-i(vinp))
-let i_im = imag(-i(vinp))
-wrdata core_drive.data v_re v_im i_re i_im
+wrdata core_drive.data v_re v_im
 
 * INPUT CAPACITANCE
 * Outputs held, so the input current is the shunt load plus RF and CF to ground.
