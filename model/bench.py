@@ -1,8 +1,5 @@
 import math
-import os
 from pathlib import Path
-
-import numpy as np
 
 from measure import MeasureError, post
 from measure.chain import demodulated_per_ff
