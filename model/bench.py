@@ -22,6 +22,12 @@ TRANSISTORS = "xchannel vdd vss iref vcm clk inp inn outp outn demp demn channel
 MODEL = f"nchannel vdd vss iref vcm clk inp inn outp outn demp demn bufp bufn {fit.MODEL}"
 
 
+def corner():
+    """Run folder, drive frequency, and the corner's header and cell netlists that signoff gives the command."""
+    header, netlist = (Path(post.environment(name)) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    return post.folder(), post.frequency(), header, netlist
+
+
 def level_folder(folder, name, parameters, header, netlist):
     """A run folder for one netlist level, its dut being the transistors or the fitted model."""
     path = folder / name
@@ -72,15 +78,11 @@ def dynamic_range(path, demod_gain):
 
 def main():
     post.options("Fit the channel model at the corner and compare it with the transistors.")
-    folder = post.folder()
-    frequency = post.frequency()
-    header, netlist = (Path(post.environment(name)) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    folder, frequency, header, netlist = corner()
 
     # FIT
     blocks = folder / "blocks"
-    fit.prepare(blocks, header, netlist)
-    fit.run_blocks(blocks)
-    parameters = fit.fit(blocks, frequency)
+    parameters = fit.fit_blocks(blocks, header, netlist, frequency)
     level = read_values(blocks / "core.values", ["out_level_v"])["out_level_v"]
 
     # CHAIN ON BOTH LEVELS

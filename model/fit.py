@@ -164,6 +164,13 @@ def run_blocks(folder):
     run_deck(folder, "demod")
 
 
+def fit_blocks(folder, header, netlist, fdrive):
+    """Run the block decks in folder at the corner of header and netlist, and fit the model."""
+    prepare(folder, header, netlist)
+    run_blocks(folder)
+    return fit(folder, fdrive)
+
+
 def fit(folder, fdrive):
     """Every model parameter from the block records in folder."""
     frequency, feedback = read_response(folder / "core_feedback.data", ["y"])
@@ -265,9 +272,7 @@ def main():
     parser.add_argument("--fdrive", type=float, required=True, help="drive frequency, Hz")
     options = parser.parse_args()
 
-    prepare(options.folder, options.header, options.netlist)
-    run_blocks(options.folder)
-    parameters = fit(options.folder, options.fdrive)
+    parameters = fit_blocks(options.folder, options.header, options.netlist, options.fdrive)
     (options.folder / f"{MODEL}.spice").write_text(model_card(parameters))
     for line in explain(parameters, options.fdrive):
         print(f"# {line}")

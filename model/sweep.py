@@ -1,10 +1,9 @@
 import csv
-from pathlib import Path
 
 from measure import MeasureError, post
 from measure.files import read_values
 from model import fit
-from model.bench import IDRIVE, FULL_SCALE_V, chain, drive, level_folder
+from model.bench import IDRIVE, FULL_SCALE_V, chain, corner, drive, level_folder
 
 REFERENCE_FF = 100          # C1 - C2 peak at IDRIVE
 MODEL_FF = [1, 2, 5, 10, 20, 50, 100, 200]
@@ -14,14 +13,8 @@ TRANSISTOR_FF = [10, 100]   # and full scale
 def main():
     post.options("Demodulated output against the C1 - C2 amplitude, model from 1 fF to full scale, "
                  "transistors at three points.")
-    folder = post.folder()
-    frequency = post.frequency()
-    header, netlist = (Path(post.environment(name)) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-
-    blocks = folder / "blocks"
-    fit.prepare(blocks, header, netlist)
-    fit.run_blocks(blocks)
-    parameters = fit.fit(blocks, frequency)
+    folder, frequency, header, netlist = corner()
+    parameters = fit.fit_blocks(folder / "blocks", header, netlist, frequency)
 
     # Full scale is 1.0 V peak at the OTA outputs, at the model's gain at this corner.
     model = level_folder(folder, "model", parameters, header, netlist)
