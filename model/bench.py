@@ -5,6 +5,7 @@ from measure import MeasureError, post
 from measure.chain import demodulated_per_ff
 from measure.files import read_values
 from measure.frontend import demodulated_noise
+from measure.noise import input_noise_zf
 from model import fit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -68,7 +69,7 @@ def dynamic_range(path, demod_gain):
     noise_zf = noise_demod_zf * math.sqrt(BANDWIDTH_HZ)
     return {
         "gain_mv_per_ff": 1e3 * values["gain_v_per_ff"],
-        "noise_zf": 1e6 * values["onoise_v"] / values["gain_v_per_ff"],
+        "noise_zf": input_noise_zf(values["onoise_v"], values["gain_v_per_ff"]),
         "noise_demod_zf": noise_demod_zf,
         "noise_fold": fold,
         "full_scale_ff": full_scale_ff,

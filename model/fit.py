@@ -11,7 +11,6 @@ from measure import MeasureError
 from measure.files import read_sweep, read_values
 
 DECKS = Path(__file__).parent / "decks"
-BLOCK_DECKS = ["core", "follower", "otanoise", "demod"]
 BAND = (1 / 3, 3)          # of fdrive, where the carrier's gain is set
 WIDE = (1e-3, 10)          # of fdrive, for the low-pass poles
 MODEL = "channel_fit"
