@@ -16,7 +16,7 @@ import numpy as np
 
 from measure import MeasureError
 from measure.chain import demodulated_per_ff
-from measure.files import read_csv, read_sweep, read_values
+from measure.files import finite_number, read_csv, read_sweep, read_values
 from measure.periodic import whole_periods
 from measure.sweep import phase_margin, value_at
 
@@ -145,11 +145,9 @@ def load_values_csv(path):
             raise DatasheetError(f"{path} line {number}: {len(line)} fields, not 5")
         row, where, text, unit, netlist = line
         try:
-            value = float(text)
-        except ValueError:
-            raise DatasheetError(f"{path} line {number}: '{text}' is not a number") from None
-        if not math.isfinite(value):
-            raise DatasheetError(f"{path} line {number}: {text} is not a finite number")
+            value = finite_number(text, f"{path} line {number}")
+        except MeasureError as error:
+            raise DatasheetError(str(error)) from None
         values.setdefault((row, where), []).append((value, unit, netlist))
     return values
 

@@ -22,7 +22,7 @@ def read_values(path, names=()):
             raise MeasureError(f"{where}: cannot parse '{text}'")
         if name in values:
             raise MeasureError(f"{where}: {name} is given twice")
-        values[name] = _number(value, where)
+        values[name] = finite_number(value, where)
 
     if not values:
         raise MeasureError(f"{path}: holds no values")
@@ -68,7 +68,7 @@ def read_csv(path, columns, blank=()):
             elif not field:
                 raise MeasureError(f"{where}: {name} is blank")
             else:
-                table[index, column] = _number(field, where)
+                table[index, column] = finite_number(field, where)
     return dict(zip(columns, table.T))
 
 
@@ -91,7 +91,7 @@ def _read_columns(path, names, scale):
         fields = line.split()
         if len(fields) != len(columns):
             raise MeasureError(f"{where}: {len(fields)} values under {len(columns)} columns")
-        table[index] = [_number(field, where) for field in fields]
+        table[index] = [finite_number(field, where) for field in fields]
 
     if len(rows) < 2:
         raise MeasureError(f"{path}: {len(rows)} rows, too few to sample")
@@ -110,7 +110,8 @@ def _lines(path):
     return text.splitlines()
 
 
-def _number(text, where):
+def finite_number(text, where):
+    """text as a finite float, or an error that names where it stands."""
     try:
         value = float(text)
     except ValueError:
