@@ -21,7 +21,7 @@ nsensor inp inn springa springb cmon mems_model
 cs1 inp 0 {cstator}
 cs2 inn 0 {cstator}
 
-xchannel vdd 0 iref vcm clk inp inn outp outn demp demn channel
+xchannel vdd 0 iref vcm clk inp inn outp outn demp demn bufp bufn channel
 
 * The input and output common mode is a hint for the operating point at the cold corner.
 .nodeset v(inp)=1.1 v(inn)=1.1 v(outp)=1.1 v(outn)=1.1

@@ -17,7 +17,7 @@ vlevel level 0 {vrotor}
 vrp rotp 0 dc {1.1+vrotor} ac {vrotor*0.5e-3} sin({1.1+vrotor} 0 {fdrive} 0 0 270)
 vrn rotn 0 dc {1.1+vrotor} ac {vrotor*0.5e-3} 180 sin({1.1+vrotor} 0 {fdrive} 0 0 90)
 
-xchannel vdd 0 iref vcm clk inp inn outp outn demp demn channel
+xchannel vdd 0 iref vcm clk inp inn outp outn demp demn bufp bufn channel
 
 * HELD LOW-PASS OUTPUT
 * With the clock running, the low-pass output holds its baseband value, so at the carrier
@@ -28,7 +28,7 @@ cholddn demn 0 1
 
 * The input and output common mode is a hint for the operating point at the cold corner.
 .nodeset v(inp)=1.1 v(inn)=1.1 v(outp)=1.1 v(outn)=1.1 v(ap)=1.1 v(an)=1.1 v(demp)=2 v(demn)=2 v(lpp)=2 v(lpn)=2
-+ v(xchannel.bufp)=2 v(xchannel.bufn)=2 v(xchannel.xbufp.follower)=2 v(xchannel.xbufn.follower)=2
++ v(bufp)=2 v(bufn)=2 v(xchannel.xbufp.follower)=2 v(xchannel.xbufn.follower)=2
 + v(xchannel.xdemod.filterp)=2 v(xchannel.xdemod.filtern)=2
 
 * OTA ALONE
@@ -66,7 +66,7 @@ set kelvin = "$&kelvin"
 * crossbar input is the part along -j times the plate drive.
 ac lin 1 $f1 $f1
 let gain = mag(v(outp) - v(outn))
-let crossbar = v(xchannel.bufp) - v(xchannel.bufn)
+let crossbar = v(bufp) - v(bufn)
 let inphase = -imag(crossbar)
 let quadrature = real(crossbar)
 echo "gain_v_per_ff = $&gain" > frontend.values
@@ -75,7 +75,7 @@ echo "crossbar_quadrature_v_per_ff = $&quadrature" >> frontend.values
 
 * CROSSBAR INPUT NOISE
 * Every odd harmonic to the 199th, far past the loop crossover at every corner.
-noise v(xchannel.bufp,xchannel.bufn) vrp lin 100 $f1 $flast
+noise v(bufp,bufn) vrp lin 100 $f1 $flast
 setplot noise1
 let k = 0
 while k < 100

@@ -16,21 +16,21 @@ vlevel level 0 {vrotor}
 vrp rotp 0 dc {rotor} sin({rotor} 0 {fdrive} {6*period} 0 270)
 vrn rotn 0 dc {rotor} sin({rotor} 0 {fdrive} {6*period} 0 90)
 
-xchannel vdd 0 iref vcm clk inp inn outp outn demp demn channel
+xchannel vdd 0 iref vcm clk inp inn outp outn demp demn bufp bufn channel
 
 * The input and output common mode is a hint for the operating point at the cold corner.
 .nodeset v(inp)=1.1 v(inn)=1.1 v(outp)=1.1 v(outn)=1.1
-+ v(xchannel.bufp)=2 v(xchannel.bufn)=2 v(xchannel.xbufp.follower)=2 v(xchannel.xbufn.follower)=2
++ v(bufp)=2 v(bufn)=2 v(xchannel.xbufp.follower)=2 v(xchannel.xbufn.follower)=2
 + v(xchannel.xdemod.filterp)=2 v(xchannel.xdemod.filtern)=2
 
 .control
-save v(xchannel.bufp) v(xchannel.bufn) v(outp) v(outn) v(demp) v(demn) v(fdrive) v(vdd) v(level)
+save v(bufp) v(bufn) v(outp) v(outn) v(demp) v(demn) v(fdrive) v(vdd) v(level)
 
 * OFFSET
 * The inputs settle through RF in about 40 us, and a transient avoids a false operating
 * point of the non-overlap latch.
 tran 100n 200u
-let vos = 1000 * (v(xchannel.bufp) - v(xchannel.bufn))
+let vos = 1000 * (v(bufp) - v(bufn))
 let vosota = 1000 * (v(outp) - v(outn))
 meas tran vos_mv avg vos from=180u to=200u
 meas tran vos_ota_mv avg vosota from=180u to=200u

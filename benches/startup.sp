@@ -15,7 +15,7 @@ rclk clksource clk 1k
 vrp rotp 0 pwl(0 0 10u {1.1+vrotor})
 vrn rotn 0 pwl(0 0 10u {1.1+vrotor})
 
-xchannel vdd 0 iref vcm clk inp inn outp outn demp demn channel
+xchannel vdd 0 iref vcm clk inp inn outp outn demp demn bufp bufn channel
 
 .control
 save v(outp) v(outn) v(vcm)

@@ -12,7 +12,7 @@ vrp rotp 0 {1.1+vrotor}
 vrn rotn 0 {1.1+vrotor}
 vfdrive fdrive 0 {fdrive}
 
-xchannel vdd 0 iref vcm clk inp inn outp outn demp demn channel
+xchannel vdd 0 iref vcm clk inp inn outp outn demp demn bufp bufn channel
 
 * The input and output common mode is a hint for the operating point at the cold corner.
 .nodeset v(inp)=1.1 v(inn)=1.1 v(outp)=1.1 v(outn)=1.1

@@ -17,15 +17,15 @@ vrotor rotor 0 {rotor}
 vrp rotp 0 dc {rotor} ac 1 sin({rotor} 0 {fdrive} 0 0 270)
 vrn rotn 0 dc {rotor} ac 1 180 sin({rotor} 0 {fdrive} 0 0 90)
 
-xchannel vdd 0 iref vcm clk inp inn outp outn demp demn channel
+xchannel vdd 0 iref vcm clk inp inn outp outn demp demn bufp bufn channel
 
 * The input and output common mode is a hint for the operating point at the cold corner.
 .nodeset v(inp)=1.1 v(inn)=1.1 v(outp)=1.1 v(outn)=1.1
-+ v(xchannel.bufp)=2 v(xchannel.bufn)=2 v(xchannel.xbufp.follower)=2 v(xchannel.xbufn.follower)=2
++ v(bufp)=2 v(bufn)=2 v(xchannel.xbufp.follower)=2 v(xchannel.xbufn.follower)=2
 + v(xchannel.xdemod.filterp)=2 v(xchannel.xdemod.filtern)=2
 
 .control
-save v(outp) v(outn) v(xchannel.bufp) v(xchannel.bufn) v(demp) v(demn) v(fdrive) v(rotor)
+save v(outp) v(outn) v(bufp) v(bufn) v(demp) v(demn) v(fdrive) v(rotor)
 op
 let frequency = v(fdrive)
 let period = 1 / frequency
@@ -49,7 +49,7 @@ alter @vrn[sin] = [ $level $drive $frequency 0 0 90 ]
 
 tran $sample $finish 0 $sample
 let vout = v(outp) - v(outn)
-let vbuf = v(xchannel.bufp) - v(xchannel.bufn)
+let vbuf = v(bufp) - v(bufn)
 let vdem = v(demp) - v(demn)
 linearize vout vbuf vdem
 set wr_singlescale

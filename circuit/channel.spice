@@ -1,4 +1,4 @@
-.subckt channel vdd vss iref vcm clk inp inn outp outn demp demn
+.subckt channel vdd vss iref vcm clk inp inn outp outn demp demn bufp bufn
 
 xbias vdd vss iref vbn vbp vcn vcp bias
 xcore vdd vss inp inn outp outn outp outn vcm vbn vbp vcn vcp core

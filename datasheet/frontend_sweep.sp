@@ -14,7 +14,7 @@ vfdrive fdrive 0 {fdrive}
 vrp rotp 0 dc {1.1+vrotor} ac {vrotor*0.5e-3}
 vrn rotn 0 dc {1.1+vrotor} ac {vrotor*0.5e-3} 180
 
-xchannel vdd 0 iref vcm clk inp inn outp outn demp demn channel
+xchannel vdd 0 iref vcm clk inp inn outp outn demp demn bufp bufn channel
 
 * HELD LOW-PASS OUTPUT
 * As in the front-end bench, the low-pass outputs hold their baseband value at the carrier.
@@ -23,7 +23,7 @@ cholddn demn 0 1
 
 * The input and output common mode is a hint for the operating point at the cold corner.
 .nodeset v(inp)=1.1 v(inn)=1.1 v(outp)=1.1 v(outn)=1.1 v(demp)=2 v(demn)=2
-+ v(xchannel.bufp)=2 v(xchannel.bufn)=2 v(xchannel.xbufp.follower)=2 v(xchannel.xbufn.follower)=2
++ v(bufp)=2 v(bufn)=2 v(xchannel.xbufp.follower)=2 v(xchannel.xbufn.follower)=2
 + v(xchannel.xdemod.filterp)=2 v(xchannel.xdemod.filtern)=2
 
 .control

@@ -19,7 +19,7 @@ DUT = """.subckt dut vdd vss iref vcm clk inp inn outp outn demp demn
 {body}
 .ends dut
 """
-TRANSISTORS = "xchannel vdd vss iref vcm clk inp inn outp outn demp demn channel"
+TRANSISTORS = "xchannel vdd vss iref vcm clk inp inn outp outn demp demn bufp bufn channel"
 MODEL = f"nchannel vdd vss iref vcm clk inp inn outp outn demp demn bufp bufn {fit.MODEL}"
 
 
