@@ -1,6 +1,8 @@
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OSDI := build/osdi/mems.osdi build/osdi/channel.osdi
+# finder logic for the transistor bench, its window shortened to 64 edges of each kind
+FINDER_VVP := build/rtl/finder_m64.vvp
 GDS := build/gds/core.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -12,13 +14,17 @@ CROSSING_BENCHES := loop frontend thd startup supply chain
 # longest bench first, so that the three slots end together
 CROSSING_RUNS := $(foreach bench,supply chain thd frontend startup loop,$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(corner)/$(bench).status))
 
-.PHONY: all bench noise test crossings crossing-runs layout render model model-sweep datasheet clean
+.PHONY: all bench noise finder rtl test crossings crossing-runs layout render model model-sweep datasheet clean
 
-all: $(OSDI)
+all: $(OSDI) $(FINDER_VVP)
 
 build/osdi/%.osdi: model/%.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
+
+$(FINDER_VVP): rtl/finder.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -P finder.M=64 -o $@ $<
 
 # sensor model, whole channel and demodulated output
 bench: $(OSDI)
@@ -35,6 +41,15 @@ $(GDS): layout/core.tcl layout/fix_resistors.py
 	test -s $@
 	klayout -zz -r layout/fix_resistors.py -rd gds=$@
 
+# a whole find on transistors, the finder logic in Icarus through d_cosim
+finder: $(OSDI) $(FINDER_VVP)
+	signoff sim signoff/rhimex.toml finder --corner $(CORNER)
+
+# the finder's Icarus benches, whole finds and the reset
+rtl:
+	sh benches/rtl.sh finder_rtl
+	sh benches/rtl.sh finder_reset
+
 # DRC, LVS and extraction, then the loop and front end on the extracted core
 layout: $(OSDI) $(GDS)
 	signoff run signoff/core.toml
@@ -48,7 +63,7 @@ render: doc/core_layout.png
 doc/core_layout.png: $(GDS) layout/render.py
 	klayout -zz -r layout/render.py -rd gds=$(GDS) -rd png=$@
 
-test: $(OSDI) $(GDS)
+test: $(OSDI) $(FINDER_VVP) $(GDS)
 	python3 -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"

@@ -1,0 +1,30 @@
+#!/bin/sh
+set -u
+
+name=${1:-}
+case $name in
+    finder_rtl) figures="finds failures" ;;
+    finder_reset) figures="unknown_outputs drive_hz failures" ;;
+    *) echo "rtl.sh: no bench named '$name'" >&2; exit 2 ;;
+esac
+
+dir=${SIGNOFF_DIR:-build/rtl/$name}
+mkdir -p "$dir" || exit 1
+log=$dir/$name.log
+
+iverilog -g2012 -o "$dir/$name.vvp" rtl/finder.sv "benches/$name.sv" || exit 1
+vvp -n "$dir/$name.vvp" > "$log"
+status=$?
+cat "$log"
+if [ $status -ne 0 ]; then
+    echo "rtl.sh: vvp exited with $status" >&2
+    exit 1
+fi
+
+# a bench that stops early leaves its figures out
+for figure in $figures; do
+    if ! grep -Eq "^$figure = -?[0-9]" "$log"; then
+        echo "rtl.sh: $name printed no $figure" >&2
+        exit 1
+    fi
+done
