@@ -7,13 +7,18 @@ from pathlib import Path
 from measure import MeasureError
 
 
+def parser(description):
+    """Command-line parser of a post script."""
+    return argparse.ArgumentParser(prog=f"python3 -m {_module()}", description=description)
+
+
 def options(description, periods=None):
     """Command line of a post script, with --periods where a default is given."""
-    parser = argparse.ArgumentParser(prog=f"python3 -m {_module()}", description=description)
+    arguments = parser(description)
     if periods is not None:
-        parser.add_argument("--periods", type=int, default=periods, metavar="N",
-                            help=f"whole periods of fdrive at the end of the record (default {periods})")
-    return parser.parse_args()
+        arguments.add_argument("--periods", type=int, default=periods, metavar="N",
+                               help=f"whole periods of fdrive at the end of the record (default {periods})")
+    return arguments.parse_args()
 
 
 def folder():
