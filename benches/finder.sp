@@ -29,15 +29,18 @@ xreadout vdd vddl 0 iref vcm inp inn outp outn demp demn drive drive_en demclk k
 + drive_out drive_en_out readout
 
 * REFERENCE, RESET AND START
-vref refsource 0 pulse(0 {vddl} 10n 2n 2n 123n 250n)
-rref refsource clk_ref 1k
-cref clk_ref 0 10f
+* The reference enters the logic as a digital clock. An analog 4 MHz source cut the time step at
+* each of its edges and made a find take hours.
+vtune tune 0 0
+areference tune logic_clock reference
+.model reference d_osc cntl_array=[-1 1] freq_array=[4e6 4e6] duty_cycle=0.5 init_phase=0
++ rise_delay=1n fall_delay=1n
 vreset rst_n 0 pwl(0 0 1u 0 1.01u {vddl})
 vstart start 0 pwl(0 0 {request} 0 {request+10n} {vddl} {request+1u} {vddl} {request+1.01u} 0)
 
 * FINDER LOGIC
 * The bridges stand for the logic's input and output cells, with their thresholds and edges.
-aclock [clk_ref rst_n start ring] [logic_clock logic_reset logic_start logic_ring] cell_in
+ainputs [rst_n start ring] [logic_reset logic_start logic_ring] cell_in
 afinder [logic_clock logic_reset logic_start logic_ring]
 + [logic_drive logic_drive_en logic_demclk logic_kick_p logic_kick_n logic_cmp_en logic_done logic_fail
 +  w23 w22 w21 w20 w19 w18 w17 w16 w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0] finder

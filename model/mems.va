@@ -75,8 +75,10 @@ module mems(s1, s2, a, b, cmon);
         // Integrate in mm/s and nm, so that the simulator's voltage tolerances fit the state.
         // The initial state is added outside idt because OpenVAF restarts a nonzero idt
         // initial condition from zero at the first time step.
-        V(vel) <+ 1e3 * v0 + idt(1e3 * ftotal / mass, 0);
-        V(pos) <+ 1e9 * x0 + idt(1e9 * v, 0);
+        // Each integral is kept a million times smaller and scaled up after idt. At rest the
+        // absolute charge tolerance would otherwise chase femtometre motion and reject most steps.
+        V(vel) <+ 1e3 * v0 + 1e6 * idt(1e-3 * ftotal / mass, 0);
+        V(pos) <+ 1e9 * x0 + 1e6 * idt(1e3 * v, 0);
 
         // MONITOR
         V(cmon) <+ 1e15 * (cap1 - cap2);
