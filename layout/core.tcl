@@ -6,10 +6,20 @@ load core -silent
 box 0 0 0 0
 
 # DRAWING HELPERS
+# The p half is drawn left of x = 0. The n half is drawn by the same lines with flip set,
+# which mirrors every shape and every generated cell about that axis.
+set flip 0
 
 proc f {value} { return [format %.3f $value] }
 
+proc X {x} {
+    global flip
+    return [expr {$flip ? -$x : $x}]
+}
+
 proc rect {layer x1 y1 x2 y2} {
+    set x1 [X $x1]
+    set x2 [X $x2]
     set xa [expr {min($x1, $x2)}]
     set xb [expr {max($x1, $x2)}]
     set ya [expr {min($y1, $y2)}]
@@ -34,56 +44,83 @@ proc vwire {layer x y1 y2} {
 }
 
 proc place {name gencell cx cy args} {
+    global flip
     box 0 0 0 0
     magic::gencell sg13g2::$gencell $name {*}$args doports 0
     select cell $name
+    if {$flip} { sideways }
     set b [box values]
     set hw [expr {([lindex $b 2] - [lindex $b 0]) / 2.0}]
     set hh [expr {([lindex $b 3] - [lindex $b 1]) / 2.0}]
-    move to [f [expr {$cx - $hw}]]um [f [expr {$cy - $hh}]]um
+    move to [f [expr {[X $cx] - $hw}]]um [f [expr {$cy - $hh}]]um
     select clear
 }
 
 # TRACKS
-# Every net between the rows runs on its own Metal3 track in the channel. NMOS terminals
-# rise to it on Metal2 from below, PMOS terminals drop to it on Metal4 from above, so the
-# two sets of risers never meet. The p and n tracks are mirrored about fbp and fbn, so each
-# sees the same neighbours.
-set trackorder {vcn vbn cmc tail sinkp foldp inp outp fbp fbn outn inn foldn sinkn sense vcm vcp vbp sp rp rn sn}
+# Every net between the rows runs on a Metal3 track in the channel. NMOS terminals rise to
+# it on Metal2 from below, PMOS terminals drop to it on Metal4 from above. A track is named
+# after its p-half net and carries the twin net in the n half. Shared nets run across the
+# axis. The fold tracks lie lowest and the input tracks high, between tail and vcm, because
+# capacitance from the fold nodes to the inputs lets device mismatch turn supply ripple into
+# a differential output. vbn keeps sense off cmc, since their coupling costs CMFB loop
+# margin.
+set trackorder {foldn foldp sense vbn cmc vcn sinkp tail inn inp vcm outp fbp sp rp vcp vbp}
+set shared {cmc sense vbn vcn tail vcm vcp vbp}
+array set twin {
+    inp inn inn inp outp outn outn outp fbp fbn fbn fbp
+    foldp foldn foldn foldp sinkp sinkn sinkn sinkp sp sn sn sp rp rn rn rp
+}
 set track_y0 1.6
 set track_pitch 0.8
 set i 0
-foreach net $trackorder {
-    set track($net) [expr {$track_y0 + $i * $track_pitch}]
-    set reach($net) {}
+foreach name $trackorder {
+    set track($name) [expr {$track_y0 + $i * $track_pitch}]
+    set reach($name,0) {}
+    set reach($name,1) {}
     incr i
 }
 set channel_top [expr {$track_y0 + ($i - 1) * $track_pitch}]
 set prow_bottom [expr {$channel_top + 2.4}]
 
-proc land {net x} {
-    global reach
-    lappend reach($net) $x
+proc slot {net} {
+    global flip twin
+    if {$flip && [info exists twin($net)]} { return $twin($net) }
+    return $net
+}
+
+proc land {name x} {
+    global reach flip
+    lappend reach($name,$flip) [X $x]
 }
 
 proc rise_m2 {net x y} {
     global track
+    set name [slot $net]
     via via1 $x $y
-    vwire m2 $x $y $track($net)
-    via via2 $x $track($net)
-    land $net $x
+    vwire m2 $x $y $track($name)
+    via via2 $x $track($name)
+    land $name $x
 }
 
 proc drop_m4 {net x y} {
     global track
+    set name [slot $net]
     via via1 $x $y
     via via2 $x $y
     via via3 $x $y
     rect m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.65}]
     rect m3 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.65}]
-    vwire m4 $x $y $track($net)
-    via via3 $x $track($net)
-    land $net $x
+    vwire m4 $x $y $track($name)
+    via via3 $x $track($name)
+    land $name $x
+}
+
+proc m4_to_track {net x y} {
+    global track
+    set name [slot $net]
+    vwire m4 $x $y $track($name)
+    via via3 $x $track($name)
+    land $name $x
 }
 
 proc to_rail {x y rail} {
@@ -178,6 +215,12 @@ proc ring_to_net {name net} {
     drop_m4 $net $x $y
 }
 
+# Close the 0.21 um gap between the drain stripe and the gate bar on the channel side.
+proc diode {name} {
+    lassign [geometry $name] type cx cy w nf pitch x0
+    rect m1 [expr {$x0 - 0.13}] [expr {$cy + $w / 2.0 - 0.3}] [expr {$x0 + 0.13}] [expr {$cy + $w / 2.0 + 0.3}]
+}
+
 proc nmos {name cx top w l nf} {
     mos $name hv_nmos $cx [expr {$top - $w / 2.0 - 0.67}] $w $l $nf
     ring_to_rail $name
@@ -196,72 +239,89 @@ set rail(vss) -13.0
 set rail(vdd) [expr {$prow_bottom + 13.0}]
 
 # NMOS ROW
+# u is the distance from the axis to the next device.
 set gap 1.2
-set x 2.0
 proc next_n {name w l nf} {
-    global x gap nrow_top
+    global u gap nrow_top
     set width [width_of $w $l $nf]
-    nmos $name [expr {$x + $width / 2.0}] $nrow_top $w $l $nf
-    set x [expr {$x + $width + $gap}]
+    nmos $name [expr {-$u - $width / 2.0}] $nrow_top $w $l $nf
+    set u [expr {$u + $width + $gap}]
 }
 
-# CMFB diodes
-next_n xcmfb_m9 3.1 5 1
+# CMFB diodes on the axis
+# The lower diode rises from its gate bar 2 um right of the axis, past the upper one and
+# clear of the crossings, and both sources share one Metal2 strap to the rail.
+set column [width_of 3.1 5 1]
+mos xcmfb_m9 hv_nmos 0 [expr {$nrow_top - 3.1 / 2.0 - 0.67}] 3.1 5 1
+diode xcmfb_m9
 hook xcmfb_m9 0 cmc
-hook xcmfb_m9 g cmc
-sources xcmfb_m9 vss
-next_n xcmfb_m10 3.1 5 1
-hook xcmfb_m10 0 sense
-hook xcmfb_m10 g sense
-sources xcmfb_m10 vss
+hook xcmfb_m9 1 vss
+set lower_top [expr {$nrow_top - 3.1 - 1.34 - $gap}]
+nmos xcmfb_m10 0 $lower_top 3.1 5 1
+diode xcmfb_m10
+lassign [geometry xcmfb_m10] type cx cy w
+set y [expr {$cy + $w / 2.0 + 0.22}]
+rect m1 1.855 [expr {$y - 0.105}] 2.145 [expr {$y + 0.105}]
+rise_m2 sense 2.0 $y
+hook xcmfb_m10 1 vss
+foreach x [list [expr {-$column / 2.0 + 0.08}] [expr {$column / 2.0 - 0.08}]] {
+    rect m1 [expr {$x - 0.13}] [expr {$lower_top - 0.1}] [expr {$x + 0.13}] [expr {$lower_top + $gap + 0.1}]
+}
 
-# Folding sinks and NMOS cascodes, mirrored about their centre
-next_n xota_m10 5 5 1
-drains xota_m10 sinkp
-sources xota_m10 vss
-hook xota_m10 g cmc
-next_n xota_m8 4 1 2
-drains xota_m8 outp
-sources xota_m8 sinkp
-hook xota_m8 g vcn
-next_n xota_m9 4 1 2
-drains xota_m9 outn
-sources xota_m9 sinkn
-hook xota_m9 g vcn
-next_n xota_m11 5 5 1
-drains xota_m11 sinkn
-sources xota_m11 vss
-hook xota_m11 g cmc
-
-# Tail
-next_n xota_m3 6 4 2
-drains xota_m3 tail
-sources xota_m3 vss
-hook xota_m3 g vbn
+# Tail finger, sink and cascode
+# The two fingers of the tail are drawn as one device a side. Magic extracts a two-finger
+# device as two such devices anyway, so LVS and the extracted netlist are unchanged.
+foreach {flip tail_dev sink cascode output sinknet} {
+        0 xota_m3a xota_m10 xota_m8 outp sinkp
+        1 xota_m3b xota_m11 xota_m9 outn sinkn} {
+    set u [expr {$column / 2.0 + $gap}]
+    next_n $tail_dev 6 4 1
+    hook $tail_dev 0 tail
+    hook $tail_dev 1 vss
+    hook $tail_dev g vbn
+    next_n $sink 5 5 1
+    hook $sink 0 $sinknet
+    hook $sink 1 vss
+    hook $sink g cmc
+    set cascode_u [expr {$u + [width_of 4 1 2] / 2.0}]
+    next_n $cascode 4 1 2
+    drains $cascode $output
+    sources $cascode $sinknet
+    hook $cascode g vcn
+}
+set flip 0
+set pair_start $u
 
 # INPUT PAIR
-# Common centroid ABBAABBA with a dummy at each end, each unit with its gate, drain and
-# source nets. Dummies have every terminal on vss, so LVS drops them.
+# Common centroid ABBA BAAB about the axis with a dummy at each end, each unit with its gate,
+# drain and source nets. Mirroring swaps the sides of the units, so inp and inn (and foldp
+# and foldn) must cross on the axis. Dummies have every terminal on vss, so LVS drops them.
+set unit_pitch [expr {[width_of 9 1.4 4] + $gap}]
+set i 0
 foreach {name gate drain source} {
         dummy_l   vss vss   vss
         xota_m1a  inp foldp tail
         xota_m2a  inn foldn tail
         xota_m2b  inn foldn tail
         xota_m1b  inp foldp tail
-        xota_m1c  inp foldp tail
         xota_m2c  inn foldn tail
-        xota_m2d  inn foldn tail
+        xota_m1c  inp foldp tail
         xota_m1d  inp foldp tail
+        xota_m2d  inn foldn tail
         dummy_r   vss vss   vss} {
+    set flip [expr {$i >= 5}]
+    set u [expr {$pair_start + ($flip ? $i - 5 : 4 - $i) * $unit_pitch}]
     next_n $name 9 1.4 4
     hook $name g $gate
     drains $name $drain
     sources $name $source
+    incr i
 }
+set flip 0
 
 # FEEDBACK CAPACITORS
-# Side by side after the input pair, bottom plate (Metal5) on fb, top plate on the input.
-# The top plate leaves upward on TopMetal1 and comes down through its own Metal5 pad.
+# Bottom plate (Metal5) on fb, top plate on the input. The top plate leaves upward on
+# TopMetal1 and comes down through its own Metal5 pad.
 proc cap {name cx cy top bottom} {
     place $name cap_cmim $cx $cy w 7.7 l 7.7
     # bottom plate tab
@@ -279,103 +339,124 @@ proc cap {name cx cy top bottom} {
     m4_to_track $top $tx $ty
 }
 
-proc m4_to_track {net x y} {
-    global track
-    vwire m4 $x $y $track($net)
-    via via3 $x $track($net)
-    land $net $x
+# CF beyond the input pair
+foreach {flip cf input fb} {0 xcfp inp fbp 1 xcfn inn fbn} {
+    set u [expr {$pair_start + 5 * $unit_pitch - $gap + 1.0}]
+    cap $cf [expr {-$u - 4.45}] [expr {$nrow_top - 6.0}] $input $fb
+    set nrow_edge [expr {$u + 8.9 + 0.5}]
 }
-
-set x [expr {$x + 1.0}]
-cap xcfp [expr {$x + 4.45}] [expr {$nrow_top - 6.0}] inp fbp
-set x [expr {$x + 8.9 + 3.0}]
-cap xcfn [expr {$x + 4.45}] [expr {$nrow_top - 6.0}] inn fbn
-set nrow_right [expr {$x + 8.9 + 3.0}]
+set flip 0
 
 # PMOS ROW
-set x 2.0
 # PMOS wells at different potentials need 1.8 um, and each reaches 0.69 um past its ring.
+set pgap 3.4
 proc next_p {name w l nf {well vdd}} {
-    global x prow_bottom
+    global u pgap prow_bottom
     set width [width_of $w $l $nf]
-    pmos $name [expr {$x + $width / 2.0}] $prow_bottom $w $l $nf $well
-    set x [expr {$x + $width + 3.4}]
+    pmos $name [expr {-$u - $width / 2.0}] $prow_bottom $w $l $nf $well
+    set u [expr {$u + $width + $pgap}]
 }
 
-# Folding sources and PMOS cascodes over the sinks and cascodes
-next_p xota_m4 9 4 2
-drains xota_m4 foldp
-sources xota_m4 vdd
-hook xota_m4 g vbp
-next_p xota_m6 4 0.5 2
-drains xota_m6 outp
-sources xota_m6 foldp
-hook xota_m6 g vcp
-next_p xota_m7 4 0.5 2
-drains xota_m7 outn
-sources xota_m7 foldn
-hook xota_m7 g vcp
-next_p xota_m5 9 4 2
-drains xota_m5 foldn
-sources xota_m5 vdd
-hook xota_m5 g vbp
+# Folding source, cascode and CMFB pair
+# The PMOS cascode sits over the NMOS one to keep the output track short. Each CMFB input
+# device has its own well at its source.
+foreach {flip source fold cascode output pair_in pair_ref tail_in tail_ref sense_source ref_source fb} {
+        0 xota_m4 foldp xota_m6 outp xcmfb_m1 xcmfb_m2 xcmfb_m3 xcmfb_m4 sp rp fbp
+        1 xota_m5 foldn xota_m7 outn xcmfb_m5 xcmfb_m6 xcmfb_m7 xcmfb_m8 sn rn fbn} {
+    set u [expr {$pgap / 2.0}]
+    next_p $source 9 4 2
+    drains $source $fold
+    sources $source vdd
+    hook $source g vbp
+    set u [expr {max($u, $cascode_u - [width_of 4 0.5 2] / 2.0)}]
+    next_p $cascode 4 0.5 2
+    drains $cascode $output
+    sources $cascode $fold
+    hook $cascode g vcp
+    set u [expr {$u + 1.0}]
+    next_p $pair_ref 4 2 1 $ref_source
+    hook $pair_ref 0 cmc
+    hook $pair_ref 1 $ref_source
+    hook $pair_ref g vcm
+    next_p $pair_in 4 2 1 $sense_source
+    hook $pair_in 0 sense
+    hook $pair_in 1 $sense_source
+    hook $pair_in g $fb
+    set u [expr {$u + 2.0}]
+    foreach {tail_dev net} [list $tail_in $sense_source $tail_ref $ref_source] {
+        next_p $tail_dev 1.5 4 1
+        hook $tail_dev 0 $net
+        hook $tail_dev 1 vdd
+        hook $tail_dev g vbp
+    }
+    set prow_edge [expr {$u - $pgap + 0.5}]
+}
+set flip 0
 
-# CMFB pairs, each input device in its own well at its source
-set x [expr {$x + 2.0}]
-foreach {tail_dev source} {xcmfb_m3 sp xcmfb_m4 rp xcmfb_m8 rn xcmfb_m7 sn} {
-    next_p $tail_dev 1.5 4 1
-    hook $tail_dev 0 $source
-    hook $tail_dev 1 vdd
-    hook $tail_dev g vbp
+# CROSSINGS ON THE AXIS
+# The upper track's net zigzags down to the lower track of the n half on Metal3, and the
+# other net passes under it on Metal2. The two halves differ only here and in the diode
+# column. The two crossings are kept six tracks apart, and the input crossing has tail
+# below and vcm above, so its unmatched wiring faces no supply-coupled net.
+proc cross {upper lower} {
+    global track flip
+    set yu $track($upper)
+    set yl $track($lower)
+    set c 1.0
+    rect m3 -0.15 [expr {$yl - 0.15}] 0.15 [expr {$yu + 0.15}]
+    land $upper 0
+    via via2 [expr {-$c}] $yl
+    land $lower [expr {-$c}]
+    vwire m2 [expr {-$c}] $yl $yu
+    rect m2 [expr {-$c - 0.1}] [expr {$yu - 0.1}] [expr {$c + 0.15}] [expr {$yu + 0.1}]
+    via via2 $c $yu
+    set flip 1
+    land $lower 0
+    land $upper [expr {-$c}]
+    set flip 0
 }
-set x [expr {$x + 1.0}]
-foreach {pair_dev net source gate} {
-        xcmfb_m1 sense sp fbp
-        xcmfb_m2 cmc rp vcm
-        xcmfb_m6 cmc rn vcm
-        xcmfb_m5 sense sn fbn} {
-    next_p $pair_dev 4 2 1 $source
-    hook $pair_dev 0 $net
-    hook $pair_dev 1 $source
-    hook $pair_dev g $gate
-}
-set prow_right $x
+set crossed {foldp foldn inp inn}
+cross foldp foldn
+cross inp inn
 
 # RESISTORS
-# rhigh strips run horizontally under the NMOS row, joined end to end in Metal1.
-# RFp sits above a grounded tap strip and RFn below it, each with its input end next to
-# the strip, so the antiphase segments that swing most are the farthest apart. Their
-# risers rise on the right, mirrored about the inputs, and the CMFB resistors rise on the
-# left, away from the feedback net.
+# rhigh strips run horizontally beside the rows, RFp and xr1 left of the p half and their
+# twins right of the n half, so the two RF lie the whole width of the rows apart. Both
+# ends of each chain come out toward the rows and reach their tracks on Metal4.
 set strip_pitch 2.0
-set res_right [expr {max($nrow_right, $prow_right) + 2.0}]
+set row_edge [expr {max($nrow_edge, $prow_edge)}]
 
 proc strip {name x0 cy length} {
-    place $name rhigh [expr {$x0 + $length / 2.0 + 0.43}] $cy w 0.5 l $length bar 0 guard 0 vias 0
+    global flip
+    box 0 0 0 0
+    magic::gencell sg13g2::rhigh $name w 0.5 l $length bar 0 guard 0 vias 0 doports 0
     select cell $name
     rotate 90
-    move to [f $x0]um [f [expr {$cy - 0.25}]]um
+    if {$flip} { sideways }
+    select cell $name
+    set b [box values]
+    set width [expr {[lindex $b 2] - [lindex $b 0]}]
+    set left [expr {$flip ? -$x0 - $width : $x0}]
+    move to [f $left]um [f [expr {$cy - 0.25}]]um
     select clear
 }
 
-# Series chain of strips from y0 downward (step -1) or upward (step 1), starting at x0.
-# An even count brings both outer ends out on the same side, each to its own riser.
-proc chain {prefix count length x0 y0 step side first xfirst last xlast} {
+# Series chain of strips from y0 downward, starting at x0. An even count brings both outer
+# ends out on the right, each to its own riser.
+proc chain {prefix count length x0 y0 first xfirst last xlast} {
     global strip_pitch
-    set left [expr {$x0 + 0.19}]
-    set right [expr {$x0 + $length + 0.67}]
-    set ends [expr {$side eq "right" ? $right : $left}]
-    set across [expr {$side eq "right" ? $left : $right}]
+    set across [expr {$x0 + 0.19}]
+    set ends [expr {$x0 + $length + 0.67}]
     for {set k 0} {$k < $count} {incr k} {
-        set y [expr {$y0 + $step * $k * $strip_pitch}]
+        set y [expr {$y0 - $k * $strip_pitch}]
         strip ${prefix}$k $x0 $y $length
         if {$k > 0} {
-            set ya [expr {$y - $step * $strip_pitch}]
+            set ya [expr {$y + $strip_pitch}]
             set xj [expr {($k % 2) ? $across : $ends}]
             rect m1 [expr {$xj - 0.15}] $ya [expr {$xj + 0.15}] $y
         }
     }
-    set ylast [expr {$y0 + $step * ($count - 1) * $strip_pitch}]
+    set ylast [expr {$y0 - ($count - 1) * $strip_pitch}]
     foreach {net xr y} [list $first $xfirst $y0 $last $xlast $ylast] {
         rect m1 $ends [expr {$y - 0.15}] [expr {$xr + ($xr > $ends ? 0.15 : -0.15)}] [expr {$y + 0.15}]
         via via1 $xr $y
@@ -387,35 +468,48 @@ proc chain {prefix count length x0 y0 step side first xfirst last xlast} {
     }
 }
 
+# The RF risers are nearest the rows, so the input and fb tracks stop short of the CMFB
+# resistor risers. RF lies below the channel and xr above it, so no riser stub meets a track.
 set rf_length 150.9
-set rf_left [expr {$res_right - $rf_length - 0.86}]
-set shield_y [expr {$rail(vss) - 2.5 - 9 * $strip_pitch - 4.0}]
-set riser [expr {$res_right + 1.5}]
-chain xrfp 10 $rf_length $rf_left [expr {$shield_y + 4.0}] 1 right \
-    inp [expr {$riser + 1.6}] fbp $riser
-chain xrfn 10 $rf_length $rf_left [expr {$shield_y - 4.0}] -1 right \
-    inn [expr {$riser + 3.2}] fbn [expr {$riser + 4.8}]
-set cmfb_top [expr {$shield_y - 4.0 - 9 * $strip_pitch - 5.0}]
-chain xcmfb_r1 4 108.5 2.0 $cmfb_top -1 left sp -3.8 rp -2.2
-chain xcmfb_r2 4 108.5 2.0 [expr {$cmfb_top - 4 * $strip_pitch - 3.0}] -1 left rn -0.6 sn 1.0
-
-# Shield strip and its tie to the vss rail on the left
-set shield_left [expr {$rf_left - 2.0}]
-rect ptap $shield_left [expr {$shield_y - 0.4}] $res_right [expr {$shield_y + 0.4}]
-rect ptapc [expr {$shield_left + 0.2}] [expr {$shield_y - 0.2}] [expr {$res_right - 0.2}] [expr {$shield_y + 0.2}]
-rect m1 $shield_left [expr {$shield_y - 0.3}] $res_right [expr {$shield_y + 0.3}]
-rect m1 [expr {$shield_left - 1.0}] [expr {$shield_y - 0.3}] $shield_left $rail(vss)
+set cmfb_length 108.5
+set riser [expr {$row_edge + 2.0}]
+set res_end [expr {$riser + 6.3}]
+foreach {flip rf input fb resistor top_end bottom_end} {
+        0 xrfp inp fbp xcmfb_r1 sp rp
+        1 xrfn inn fbn xcmfb_r2 sn rn} {
+    chain $rf 10 $rf_length [expr {-$res_end - $rf_length - 0.67}] [expr {$rail(vss) + 18.0}] \
+        $input [expr {-$riser}] $fb [expr {-$riser - 1.6}]
+    chain $resistor 4 $cmfb_length [expr {-$res_end - $cmfb_length - 0.67}] [expr {$prow_bottom + 7.2}] \
+        $top_end [expr {-$riser - 3.2}] $bottom_end [expr {-$riser - 4.8}]
+}
+set flip 0
 
 # RAILS AND TRACKS
-set left_edge 0.5
-rect m1 $left_edge [expr {$rail(vss) - 0.5}] $res_right [expr {$rail(vss) + 0.5}]
-rect m1 $left_edge [expr {$rail(vdd) - 0.5}] [expr {$prow_right + 0.5}] [expr {$rail(vdd) + 0.5}]
+rect m1 [expr {-$nrow_edge}] [expr {$rail(vss) - 0.5}] $nrow_edge [expr {$rail(vss) + 0.5}]
+rect m1 [expr {-$prow_edge}] [expr {$rail(vdd) - 0.5}] $prow_edge [expr {$rail(vdd) + 0.5}]
 
-foreach net $trackorder {
-    if {[llength $reach($net)] == 0} { error "net $net reaches no track" }
-    set xs [lsort -real $reach($net)]
-    set y $track($net)
-    rect m3 [expr {[lindex $xs 0] - 0.25}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.25}] [expr {$y + 0.15}]
+proc span {xs} {
+    set xs [lsort -real $xs]
+    return [list [lindex $xs 0] [lindex $xs end]]
+}
+
+foreach name $trackorder {
+    set y $track($name)
+    if {[lsearch $shared $name] >= 0} {
+        set xs [concat $reach($name,0) $reach($name,1)]
+        if {[llength $xs] == 0} { error "track $name has no riser" }
+        set reach_max 0
+        foreach x $xs { set reach_max [expr {max($reach_max, abs($x))}] }
+        rect m3 [expr {-$reach_max - 0.25}] [expr {$y - 0.15}] [expr {$reach_max + 0.25}] [expr {$y + 0.15}]
+        continue
+    }
+    lassign [span $reach($name,0)] pa pb
+    lassign [span $reach($name,1)] na nb
+    if {$pa eq "" || $na eq ""} { error "track $name is missing a half" }
+    set inner [expr {[lsearch $crossed $name] >= 0 ? 0 : abs($pb + $na)}]
+    if {abs($pa + $nb) > 0.001 || $inner > 0.001} { error "track $name is not mirrored" }
+    rect m3 [expr {$pa - 0.25}] [expr {$y - 0.15}] [expr {$pb + 0.25}] [expr {$y + 0.15}]
+    rect m3 [expr {$na - 0.25}] [expr {$y - 0.15}] [expr {$nb + 0.25}] [expr {$y + 0.15}]
 }
 
 # PORTS
@@ -427,10 +521,15 @@ proc port_label {net index layer x y} {
 
 set index 1
 foreach net {vdd vss inp inn outp outn fbp fbn vcm vbn vbp vcn vcp} {
-    switch $net {
-        vdd { port_label vdd $index m1 [expr {$left_edge + 0.5}] $rail(vdd) }
-        vss { port_label vss $index m1 [expr {$left_edge + 0.5}] $rail(vss) }
-        default { port_label $net $index m3 [lindex [lsort -real $reach($net)] 0] $track($net) }
+    if {$net eq "vdd" || $net eq "vss"} {
+        set edge [expr {$net eq "vdd" ? $prow_edge : $nrow_edge}]
+        port_label $net $index m1 [expr {-$edge + 0.5}] $rail($net)
+    } elseif {[lsearch $shared $net] >= 0} {
+        port_label $net $index m3 [lindex [span [concat $reach($net,0) $reach($net,1)]] 0] $track($net)
+    } elseif {[lsearch {inp outp fbp} $net] >= 0} {
+        port_label $net $index m3 [lindex [span $reach($net,0)] 0] $track($net)
+    } else {
+        port_label $net $index m3 [lindex [span $reach($twin($net),1)] 1] $track($twin($net))
     }
     incr index
 }
