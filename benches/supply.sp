@@ -1,18 +1,28 @@
-Rhimex supply: idle current of the clocked channel and rejection of supply ripple
+Rhimex supply: idle current of the clocked readout and rejection of supply ripple
 .include ../circuit/core.spice
 .include ../circuit/channel.spice
+.include ../circuit/readout.spice
 .include references.spice
 .include rest.spice
 .param period={1/fdrive}
 
 vdd vdd 0 dc {vdd} ac 1
-vclk clksource 0 pulse(0 {vdd} 0 20n 20n {period/2-20n} {period})
-rclk clksource clk 1k
+vddl vddl 0 dc {vddl}
 vrp rotp 0 {1.1+vrotor}
 vrn rotn 0 {1.1+vrotor}
 vfdrive fdrive 0 {fdrive}
 
-xchannel vdd 0 iref vcm clk inp inn outp outn demp demn bufp bufn channel
+* IDLE FINDER
+* Only demclk runs, on the logic side of its level shifter.
+vclk clksource 0 pulse(0 {vddl} 0 2n 2n {period/2-2n} {period})
+rclk clksource demclk 100
+rdrive 0 drive 100
+rdriveen 0 drive_en 100
+rkickp 0 kick_p 100
+rkickn 0 kick_n 100
+rcmpen 0 cmp_en 100
+
+xreadout vdd vddl 0 iref vcm inp inn outp outn demp demn drive drive_en demclk kick_p kick_n cmp_en ring drive_out drive_en_out readout
 
 * The input and output common mode is a hint for the operating point at the cold corner.
 .nodeset v(inp)=1.1 v(inn)=1.1 v(outp)=1.1 v(outn)=1.1
