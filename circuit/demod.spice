@@ -34,6 +34,20 @@ xsdeln1 straight_late straight_b vss vss sg13_hv_nmos w=0.3u l=12u ng=1 as=0.102
 xcdelp1 crossed_late crossed_b vdd vdd sg13_hv_pmos w=0.6u l=12u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xcdeln1 crossed_late crossed_b vss vss sg13_hv_nmos w=0.3u l=12u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
+* BAND LIMIT
+* With each follower's 25 kOhm of rppd, 20 pF across the inputs puts one differential pole
+* near 100 kHz, so the amplifier noise near the loop crossover does not fold down with the
+* carrier harmonics. Across the inputs it needs a quarter of the capacitance to ground.
+xband1 inp inn cap_cmim w=54.8u l=54.8u ; 4 x 4.5 pF, plates alternated
+xband2 inn inp cap_cmim w=54.8u l=54.8u
+xband3 inp inn cap_cmim w=54.8u l=54.8u
+xband4 inn inp cap_cmim w=54.8u l=54.8u
+* Across the inputs alone the common mode is free, and the crossbar's switch charge then kicks
+* both amplifier outputs by about 50 mV peak to peak through the follower gates. 4 pF from
+* each input to ground holds the kick under 2 mV and adds the last 2 pF of the differential 20 pF.
+xbandcmp inp vss cap_cmim w=51.6u l=51.6u ; 4 pF
+xbandcmn inn vss cap_cmim w=51.6u l=51.6u
+
 * CROSSBAR
 xstraightpn filterp straight inp vss sg13_hv_nmos w=4.5u l=0.45u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u ; lower end of the swing
 xstraightpp filterp straight_b inp vdd sg13_hv_pmos w=15u l=0.4u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u ; gate near 0.75 kOhm over 1.1-2.6 V, 1 % of rppd

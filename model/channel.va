@@ -27,7 +27,7 @@ module channel(vdd, vss, iref, vcm, clk, inp, inn, outp, outn, demp, demn, bufp,
     parameter real gain = 0.9 from (0:inf);
     parameter real shift = 1.0;                         // V, output level at 0 V in
     parameter real rfollow = 30e3 from (0:inf);         // Ohm, source and band-limit resistor
-    parameter real cband = 40e-12 from [0:inf);         // F, band-limit capacitor to vss
+    parameter real cband = 20e-12 from [0:inf);         // F, band-limit capacitor across bufp and bufn
 
     // demodulator
     parameter real w = 50e-3 from (0:inf);              // V, tanh width: 1 ns of a 20 ns clock edge at 3.3 V
@@ -60,8 +60,11 @@ module channel(vdd, vss, iref, vcm, clk, inp, inn, outp, outn, demp, demn, bufp,
         I(inn, outn) <+ white_noise(4 * `P_K * $temperature / rf, "rf");
 
         // FOLLOWERS
-        I(bufp, vss) <+ (V(bufp, vss) - gain * V(outp, vss) - shift) / rfollow + cband * ddt(V(bufp, vss));
-        I(bufn, vss) <+ (V(bufn, vss) - gain * V(outn, vss) - shift) / rfollow + cband * ddt(V(bufn, vss));
+        I(bufp, vss) <+ (V(bufp, vss) - gain * V(outp, vss) - shift) / rfollow;
+        I(bufn, vss) <+ (V(bufn, vss) - gain * V(outn, vss) - shift) / rfollow;
+
+        // BAND LIMIT
+        I(bufp, bufn) <+ cband * ddt(V(bufp, bufn));
 
         // DEMODULATOR
         // The crossbar crosses while clk is high. Each low-pass resistor's current is drawn

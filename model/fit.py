@@ -107,15 +107,13 @@ def fit_core(frequency, feedback, output, drive, current, fdrive):
     return {"rf": 1 / conductance, "cf": cf, "gm": gm, "rout": 1 / output_conductance, "cout": cout, "cin": cin}
 
 
-def fit_follower(frequency, gain, output, level_in, level_out, fdrive):
-    """Gain, level shift, output resistance and band-limit capacitance of a follower."""
-    low, high = WIDE[0] * fdrive, WIDE[1] * fdrive
-    resistance, pole = one_pole(frequency, output, low, high)
+def fit_follower(frequency, gain, output, level_in, level_out):
+    """Gain, level shift and output resistance of a follower with its band-limit resistor, at the lowest frequency."""
+    resistance = output[0].real
     follow = gain[0].real
     if not (resistance > 0 and 0 < follow <= 1.05):
         raise MeasureError(f"follower reads gain {follow:.4g} and {resistance:.4g} Ohm")
-    return {"gain": follow, "shift": level_out - follow * level_in, "rfollow": resistance,
-            "cband": 1 / (2 * np.pi * resistance * pole)}
+    return {"gain": follow, "shift": level_out - follow * level_in, "rfollow": resistance}
 
 
 def fit_demod(frequency, output, fdrive):
@@ -124,6 +122,16 @@ def fit_demod(frequency, output, fdrive):
     if not resistance > 0:
         raise MeasureError(f"low-pass reads {resistance:.4g} Ohm")
     return {"rlp": resistance / 2, "clp": 1 / (2 * np.pi * resistance * pole)}
+
+
+def fit_band(frequency, admittance, rlp, clp, fdrive):
+    """Band-limit capacitance across the inputs, from the differential input admittance less the low-pass."""
+    omega = 2 * np.pi * frequency
+    band = admittance - 1 / (2 * rlp + 1 / (1j * omega * clp))
+    _, capacitance = parallel_rc(frequency, band, WIDE[0] * fdrive, WIDE[1] * fdrive)
+    if not capacitance > 0:
+        raise MeasureError(f"band limit reads {capacitance:.4g} F")
+    return {"cband": capacitance}
 
 
 # RUNS
@@ -183,10 +191,12 @@ def fit(folder, fdrive):
     levels = read_values(folder / "follower.values", ["in_level_v", "out_level_v"])
     frequency, gain = read_response(folder / "follower_gain.data", ["g"])
     parameters.update(fit_follower(frequency, gain["g"], _same(frequency, folder / "follower_output.data", ["z"])["z"],
-                                   levels["in_level_v"], levels["out_level_v"], fdrive))
+                                   levels["in_level_v"], levels["out_level_v"]))
 
     frequency, output = read_response(folder / "demod_output.data", ["z"])
     parameters.update(fit_demod(frequency, output["z"], fdrive))
+    admittance = _same(frequency, folder / "demod_input.data", ["y"])["y"]
+    parameters.update(fit_band(frequency, admittance, parameters["rlp"], parameters["clp"], fdrive))
 
     noise = read_values(folder / "otanoise.values", ["en_decade_below_v", "decade_below_hz", "en_fdrive_v", "fdrive_hz"])
     white, flicker = white_and_flicker([noise["decade_below_hz"], noise["fdrive_hz"]],
@@ -254,10 +264,13 @@ def explain(parameters, fdrive):
         "the core as a unity-gain follower, .noise at fdrive and a decade below",
         f"follower gain {parameters['gain']:.4f} and level shift {parameters['shift']:.3f} V: .ac at 10 Hz and .op "
         "with 1.1 V in",
-        f"follower rout {1e-3 * parameters['rfollow']:.1f} kOhm and band limit {1e12 * parameters['cband']:.1f} pF: "
-        "one pole fitted to the output impedance up to ten times fdrive",
+        f"follower rout {1e-3 * parameters['rfollow']:.1f} kOhm: real part of the output impedance at 10 Hz, "
+        "band-limit resistor included",
         f"low-pass {1e-3 * parameters['rlp']:.1f} kOhm a side with {1e12 * parameters['clp']:.1f} pF across: one pole "
         "fitted to the output impedance with the crossbar held, switch resistance included",
+        f"band limit {1e12 * parameters['cband']:.1f} pF across the crossbar inputs: differential input admittance "
+        "of the demodulator less the fitted low-pass, up to ten times fdrive, with each input's capacitance to "
+        "ground counted at half",
     ]
     return lines
 

@@ -16,6 +16,12 @@ CIN = 560e-15
 RF = 4.9e6
 CF = 66e-15
 
+# follower with its band-limit resistor, low-pass per side, band limit across the crossbar inputs
+RFOLLOW = 45e3
+RLP = 74e3
+CLP = 50e-12
+CBAND = 21e-12
+
 
 # HELPERS
 
@@ -25,6 +31,10 @@ def ota_records(gm=GM, rout=ROUT, cout=COUT, cin=CIN, rf=RF, cf=CF):
     drive = (feedback - gm) / 2 * output
     current = 0.5 * (1j * OMEGA * cin + feedback)
     return feedback, output, drive, current
+
+
+def demod_input(cband=CBAND):
+    return 1j * OMEGA * cband + 1 / (2 * RLP + 1 / (1j * OMEGA * CLP))
 
 
 def write_response(path, **columns):
@@ -43,11 +53,12 @@ def write_records(folder):
     write_response(folder / "core_drive.data", v=drive)
     write_response(folder / "core_input.data", i=current)
 
-    band = 1 / (1 / 53e3 + 1j * OMEGA * 40e-12)
-    write_response(folder / "follower_gain.data", g=0.999 * band / 53e3)
-    write_response(folder / "follower_output.data", z=band)
+    follower = 1 / (1 / RFOLLOW + 1j * OMEGA * 60e-15)
+    write_response(folder / "follower_gain.data", g=0.999 * follower / RFOLLOW)
+    write_response(folder / "follower_output.data", z=follower)
     (folder / "follower.values").write_text("out_level_v = 1.857\nin_level_v = 1.1\n")
-    write_response(folder / "demod_output.data", z=1 / (1 / 148e3 + 1j * OMEGA * 50e-12))
+    write_response(folder / "demod_output.data", z=1 / (1 / (2 * RLP) + 1j * OMEGA * CLP))
+    write_response(folder / "demod_input.data", y=demod_input())
 
     white, flicker = 4e-16, 5.6e-12
     density = np.sqrt(white + flicker / np.array([2830, 28300]))
@@ -90,6 +101,16 @@ def test_parallel_rc():
     assert capacitance == pytest.approx(90e-15)
 
 
+def test_band_limit_across_inputs():
+    values = fit.fit_band(FREQUENCY, demod_input(), RLP, CLP, FDRIVE)
+    assert values["cband"] == pytest.approx(CBAND, rel=1e-6)
+
+
+def test_band_limit_of_wrong_sign_fails():
+    with pytest.raises(MeasureError, match="band limit"):
+        fit.fit_band(FREQUENCY, demod_input(cband=-CBAND), RLP, CLP, FDRIVE)
+
+
 def test_white_and_flicker():
     white, flicker = 4e-16, 5.6e-12
     frequencies = [2830, 28300]
@@ -118,10 +139,10 @@ def test_records_fit(tmp_path):
     assert values["rf"] == pytest.approx(RF, rel=1e-4)
     assert values["gain"] == pytest.approx(0.999, rel=1e-4)
     assert values["shift"] == pytest.approx(1.857 - 0.999 * 1.1, rel=1e-4)
-    assert values["rfollow"] == pytest.approx(53e3, rel=1e-4)
-    assert values["cband"] == pytest.approx(40e-12, rel=1e-4)
-    assert values["rlp"] == pytest.approx(74e3, rel=1e-4)
-    assert values["clp"] == pytest.approx(50e-12, rel=1e-4)
+    assert values["rfollow"] == pytest.approx(RFOLLOW, rel=1e-4)
+    assert values["cband"] == pytest.approx(CBAND, rel=1e-4)
+    assert values["rlp"] == pytest.approx(RLP, rel=1e-4)
+    assert values["clp"] == pytest.approx(CLP, rel=1e-4)
     assert values["white"] == pytest.approx(4e-16, rel=1e-4)
     assert values["flicker"] == pytest.approx(5.6e-12, rel=1e-4)
     card = fit.model_card(values)
@@ -129,7 +150,8 @@ def test_records_fit(tmp_path):
     assert f" gm={GM:.6g} " in card
 
 
-@pytest.mark.parametrize("record", ["core_output.data", "follower.values", "demod_output.data", "otanoise.values"])
+@pytest.mark.parametrize("record", ["core_output.data", "follower.values", "demod_output.data", "demod_input.data",
+                                    "otanoise.values"])
 def test_missing_record_fails(tmp_path, record):
     write_records(tmp_path)
     (tmp_path / record).unlink()

@@ -1,4 +1,4 @@
-Rhimex model fit: follower and band limit, unloaded
+Rhimex model fit: follower and its band-limit resistor, unloaded
 .include header.spice
 .include cells.spice
 
