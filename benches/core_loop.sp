@@ -2,6 +2,7 @@ Rhimex core loop gain: Tian probes between the drawn core's drains and its feedb
 .include ../circuit/core.spice
 .include ../circuit/bias.spice
 .include ../circuit/buffer.spice
+.include ../circuit/demod.spice
 .include references.spice
 .include rest.spice
 
@@ -13,9 +14,11 @@ xbias vdd 0 iref vbn vbp vcn vcp bias
 xcore vdd 0 inp inn outp outn fbp fbn vcm vbn vbp vcn vcp core
 
 * BUFFER LOAD
-* The followers alone load the feedback net, with no demodulator behind them.
+* The followers carry the demodulator, whose inputs hold the band-limit capacitors, with the
+* crossbar held in one phase.
 xbufp vdd 0 fbp bufp vbp buffer
 xbufn vdd 0 fbn bufn vbp buffer
+xdemod vdd 0 bufp bufn 0 demp demn demod
 
 .nodeset v(inp)=1.1 v(inn)=1.1 v(outp)=1.1 v(outn)=1.1 v(fbp)=1.1 v(fbn)=1.1
 
