@@ -2,7 +2,7 @@ CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OSDI := build/osdi/mems.osdi build/osdi/channel.osdi
 # finder logic for the transistor bench, its window shortened to 64 edges of each kind
-FINDER_VVP := build/rtl/finder_m64.vvp
+FINDER_VVP := build/rtl/finder_cosim.vvp
 GDS := build/gds/core.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -22,9 +22,9 @@ build/osdi/%.osdi: model/%.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-$(FINDER_VVP): rtl/finder.sv
+$(FINDER_VVP): rtl/finder.sv benches/finder_cosim.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -P finder.M=64 -o $@ $<
+	iverilog -g2012 -s finder_cosim -o $@ $^
 
 # sensor model, whole channel and demodulated output
 bench: $(OSDI)

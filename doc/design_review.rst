@@ -116,9 +116,8 @@ breaks the loop at the OTA gates. Three faults were shown.
      - The startup bench counted from the end of the 10 us supply ramp and clamped negative times
        to zero, so the typical and slow corners read 0.0 us and could not tell 2 us from 9.9 us.
      - Medium
-     - The time is counted from the start of the ramp and never clamped. The row's text still
-       says "from the end of the supply ramp", and counting from the start is the stricter
-       reading of it.
+     - The time is counted from the start of the ramp and never clamped, as the startup row now
+       states.
      - startup bench
    * - 8
      - Nothing measured the demodulated output with no signal, although mismatch of the crossbar's
@@ -128,3 +127,96 @@ breaks the loop at the OTA gates. Three faults were shown.
        each mismatch sample in mV (demod_zero_mv) and in zF of C1 - C2 (demod_zero_zf), with the
        demodulated gain of the same sample.
      - offset bench, printed figures
+
+Review of the drawn channel
+---------------------------
+
+The drawn and extracted channel was rerun from a clean clone, its extracted core netlist was read
+for couplings between the two halves, and the loop bench was run with 1 to 4 pF stators at the
+fast corner. Three faults were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 15 25 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - The drawn core was not a mirror image. fbp coupled 0.72 fF to inn against 0.09 fF from fbn
+       to inp, and the outputs saw their folding and sink nodes unequally. Without mismatch the
+       PSRR at 28.3 kHz was 75.1 dB extracted against 261 dB on the schematic, and the worst of 30
+       samples fell from 77.8 to 68.6 dB.
+     - Medium
+     - The core is redrawn as a mirror image about its centre line, wiring included. The supply
+       bench's figure without mismatch is held by the psrr_nominal row and the worst of 30
+       samples by psrr_mirror (at least 75 dB).
+     - supply bench, psrr, psrr_nominal and psrr_mirror rows
+   * - 10
+     - 130 pF of cap_cmim lay outside the core (the band limit and the low-pass), about four
+       times the core's area, and only the core's area was reported.
+     - Medium
+     - The band limit is 18 pF across the crossbar inputs with 4 pF from each of them to ground,
+       in the demodulator. Without the part to ground the crossbar's switch charge kicked both
+       amplifier outputs by 28 to 48 mV and start-up took 399 us. cap_cmim outside the core is
+       75.9 pF, and the README states the whole channel's area, the undrawn blocks by their
+       device area.
+     - startup bench, README area table
+   * - 11
+     - The follower gate had been halved to 10 um2 for the schematic margin. The offset rose to
+       8.2 mV at 3 sigma and noise_demod met 250 zF/rtHz by 0.3 % at ss_bcs_hot.
+     - Medium
+     - The follower gate is 30 um2, where the margins still hold 60 degrees and THD keeps 10 dB
+       to its row. The offset_held row holds 6 mV at 3 sigma. noise_demod_held (237 zF/rtHz)
+       is missed after three recorded attempts at 246 to 247, because the front end and the
+       low-pass resistors set a floor near 244, and it stands open.
+     - frontend, offset, thd and loop benches, offset_held and noise_demod_held rows
+
+Review of the resonance finder plan
+-----------------------------------
+
+The finder's first plan detected the resonance from the phase of the sensor's response to the
+drive, with a one-bit lock-in on the follower outputs and a successive approximation of the
+drive frequency. Its cases were worked through by arithmetic, and four faults were shown. The
+plan was changed to an electrostatic kick and a count of the free ring-down's period.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 15 25 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The phase search needs the field to move the sensor. At a few zeptofarads the follower
+       outputs carry about 12 nV at resonance against a 2 mV comparator dead zone, so every
+       decision is noise and every search fails.
+     - High
+     - The finder kicks the sensor through the stators and measures the free ring-down's period.
+       The field does not enter.
+     - finder bench with the sensor at zero field, finder_rtl
+   * - 13
+     - The comparator also sees the channel's output offset and its own. At the fast corner
+       about 19 % of parts would put the first decision in the dead zone.
+     - High
+     - The period is taken from rising and falling edges together, which cancels a DC offset
+       smaller than the ring. The logic bench's model carries offsets of both signs up to 30 mV.
+     - finder_rtl offset cases, finder bench
+   * - 14
+     - A transistor bench of four 64-period searches would simulate 256 carrier periods a corner,
+       and a logic fault aimed at it would rerun it at every corner.
+     - Medium
+     - A whole find takes about 85 periods with the window shortened to 64 edges by module
+       parameter, and the planted logic fault is aimed at the Icarus bench.
+     - CI time, finder_rising_only fault
+   * - 15
+     - A phase search lasts about 2 s, too long for CI at model level, and gear integration at
+       a 512th of the period moves the simulated resonance by about -1.4 Hz.
+     - Medium
+     - A find lasts about 10 ms. Every finder bench takes the reference frequency from the sensor
+       model's capacitance monitor in the same run.
+     - finder bench (finder_search is not built yet)

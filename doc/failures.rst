@@ -224,3 +224,124 @@ the follower to 10 um2 brings it back to 62.4 degrees (``signoff sim signoff/rhi
 after the demodulator at the fast corner from 247.2 to 248.3 zF/rtHz. These were schematic runs
 with estimated wire loads. On the extracted core the same bench reads 77.3 degrees at the fast
 corner (``signoff run signoff/rhimex.toml``).
+
+Mirror-image core
+-----------------
+
+The first build of the mirrored core wrote its GDS to ./outn.gds, because a loop variable of
+the script overwrote the output path. The loop variable was renamed.
+
+The first mirrored drawing lost 5.8 degrees of CMFB margin at the fast corner (67.7 against
+73.5 degrees). Long shared tracks coupled the CMFB sense node to cmc and to the bias lines, and
+the stray 11 fF across each CMFB degeneration resistor that the old tracks gave was gone.
+Reordering the tracks and moving the tail fingers and sinks next to the axis recovered 69.5
+degrees.
+
+Putting the tail track between the fold and input tracks left the two places where inp and inn
+(and foldp and foldn) change sides one track apart. Their extracted couplings differed by
+0.043 fF and the PSRR without mismatch fell to 90 dB. With the fold tracks lowest, six tracks
+below the input crossing, it is 101 dB.
+
+Supply rejection of the mirrored core over mismatch
+---------------------------------------------------
+
+The mirrored core gives 101.2 dB without mismatch, but its worst of 30 mismatch samples is
+74.6 dB, under the 75 dB held by psrr_mirror. Mismatch of the input pair turns ripple on the
+folding nodes into a differential input through the input devices' gate-to-drain capacitance,
+1.39 fF in each kit unit. Three drawings were tried (74.2, 75.4 and 74.6 dB at the worst
+sample). The second passed only because a 0.043 fF asymmetry between the crossings cancelled
+part of one sample's error, and it cost 11 dB without mismatch. A core with every extracted
+coupling moved to ground reaches 75.2 dB, so routing cannot close the gap. The row stands open.
+
+Band limit across the followers
+-------------------------------
+
+With the band limit only across bufp and bufn, the crossbar's switch charge had no common-mode
+path. It kicked both amplifier outputs by 28 to 48 mV peak to peak at every clock edge, and the
+startup bench read 398.7 us. A 4 pF cap_cmim from each crossbar input to ground brings the kick
+to 0.75 to 1.52 mV at the six corners and start-up to 9.7 us. The capacitors across were cut to
+18 pF, so the differential pole stays where 40 pF to ground on each side put it.
+
+Follower gate against distortion
+--------------------------------
+
+Restoring the follower gate lowers the offset, but THD at the amplifier outputs fell from
+-72.3 dBc at 10 um2 to -67.6 at 20 um2 and -62.5 at 40 um2. The gate capacitance carries the
+crossbar's chopped load current back to the amplifier outputs. The follower is 30 um2 (-64.7
+dBc, 5.5 mV of offset at 3 sigma).
+
+Noise after the demodulator held at 237
+---------------------------------------
+
+The estimate after the demodulator stays at 246 to 247 zF/rtHz at the fast corner and at
+ss_bcs_hot, against the 237 held by noise_demod_held. Three attempts were recorded: the follower
+at 20 um2 (247.7), larger gates of 40 and 80 um2 (247.1 and 247.0, the latter at 64.5 degrees of
+margin), and the band limit and low-pass rebalanced (best 246.4 with 18.75 kOhm and 24 pF in the
+band limit, within the 80 pF of cap_cmim). The front end alone gives 213 zF/rtHz at ss_bcs_hot.
+The band limit's phase and the fold take that to 238 with noiseless followers, and the low-pass
+resistors add 54 in quadrature, so about 244 is the floor for any follower or band limit. Only a
+quieter front end or smaller low-pass resistors (a higher corner or more capacitance) can reach
+237. The row stands open with 246.4 as its best figure.
+
+Kick to vss alone
+-----------------
+
+Kicking each stator to vss alone left a ring of 53 fF at typical and 44 fF at the fast corner,
+against the 80 fF expected. While one stator was pulled down, the other followed its saturated
+amplifier output to about 0.6 V, which halved the differential drive. Each stator is now held at
+vcm during the other stator's kick, and the ring is 91 to 93 fF at typical, slow and fast.
+
+Ring comparator
+---------------
+
+The first comparator, one stage with current-mirror gain into an inverter, did not toggle at
+10 mV, had 5 to 13 mV of systematic offset and 1.4 us of delay at 50 mV. Its output node swung
+rail to rail and took microseconds to leave a rail. A resistor-loaded preamplifier with a bounded
+swing, a second stage that swings about 1 V and a current-limited output stage replaced it.
+
+Disabled, it first drew 64 uA. Holding decide low opened a path from the mirror diode through
+both second-stage devices, whose gates the idle preamplifier leaves at vdd. Holding decide and
+swing high brings it to 1 pA.
+
+Its offset from mismatch was 2.0 mV sigma, mostly from the small second-stage pair behind a
+preamplifier gain of 11. Reshaping the input devices to W/L = 4 at the same 100 um2 raised the
+gain to 14, for 1.67 mV sigma.
+
+Finder logic bench
+------------------
+
+The first run of the logic bench flagged every find for drive_en moving, because its monitor
+sampled the clock edge at which done and drive_en rise together. The check now stops once done
+or fail shows. With a 25 ns model step the bench took 2 min 14 s. The resonator is now stepped
+every 100 ns by its exact transition matrix, with each crossing placed by interpolation within
+the step, and the bench takes about 40 s.
+
+The nominal word first written down, 118702, gives 28300.76 Hz. The logic uses 118699, which is
+28300.05 Hz at 4 MHz.
+
+Time step of the find bench
+---------------------------
+
+The first whole find on transistors had not ended after 50 minutes. Three things were found:
+- The sensor model at rest rejected about 40 % of its time steps. Its integrals near zero were
+  held to the simulator's absolute charge tolerance, so the step chased femtometres of motion.
+  The model now keeps each integral a million times smaller and scales it up after idt, which
+  leaves the chain bench's figures unchanged and took two periods at rest from 71 s to 11 s.
+- An analog 4 MHz reference cut the time step at each of its edges: half a drive period took
+  4160 time points against 529 for a whole period with a digital reference. The logic's
+  reference is an XSPICE digital oscillator.
+- An operating point before the transient started Icarus twice, and the second copy found no
+  ports, so the logic sat disconnected. The deck takes its period from .csparam and runs the
+  transient alone.
+
+With the logic connected, the first find stopped on a time step too small at the first
+demodulator clock edge: the logic's output bridges switched in 0.2 ns, and the level shifter
+and the demodulator's clock inverter followed faster than the solver could. The bridges now
+switch in 5 ns.
+
+The next find ran to its end but printed "time reversal" errors from Icarus five times. When
+ngspice rejects a step, the reference edges inside it have already reached Icarus, which cannot
+go back. A comparator edge found in the shorter retry then arrives earlier than those reference
+edges. The logic's input bridges now hold each edge back by 100 ns, more than the longest time
+step, so an edge always reaches the logic after every reference edge that it has seen. The delay
+is the same on rising and falling edges and cancels in the period.

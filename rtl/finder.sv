@@ -63,7 +63,6 @@ module finder #(
     // wait and the time-out in nominal periods.
     assign {wrap, phase_sum} = phase + (state == IDLE ? word : 24'(NOMINAL));
     assign phase_next = start_rise ? '0 : phase_sum;
-    assign drive = phase[23];
 
     // DIVIDER
     assign partial = {remainder, NUMERATOR[bit_index]};
@@ -89,15 +88,18 @@ module finder #(
     assign finish = state != IDLE && state_next == IDLE;
 
     // OUTPUTS
-    // Each is registered from the next state and phase, so none glitches when both change.
+    // Each is registered from the next state and phase, so none glitches when both change. The
+    // drive and demclk are held low during a find.
     always_ff @(posedge clk_ref or negedge rst_n)
         if (!rst_n) begin
+            drive <= 1'b0;
             drive_en <= 1'b1;
             demclk <= 1'b0;
             kick_p <= 1'b0;
             kick_n <= 1'b0;
             cmp_en <= 1'b0;
         end else begin
+            drive <= state_next == IDLE && phase_next[23];
             drive_en <= state_next == IDLE;
             demclk <= state_next == IDLE && phase_next[23];
             kick_p <= state_next == BURST && !phase_next[23];
