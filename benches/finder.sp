@@ -62,7 +62,7 @@ end
 * No op before tran: a second analysis starts a second Icarus, which finds no ports.
 let sample = period / 256
 let ceiling = period / 512
-let finish = 80 * period
+let finish = 78 * period
 set sample = "$&sample"
 set ceiling = "$&ceiling"
 set finish = "$&finish"

@@ -328,8 +328,8 @@ The first whole find on transistors had not ended after 50 minutes. Three things
   The model now keeps each integral a million times smaller and scales it up after idt, which
   leaves the chain bench's figures unchanged and took two periods at rest from 71 s to 11 s.
 - An analog 4 MHz reference cut the time step at each of its edges: half a drive period took
-  4160 time points against 529 for a whole period with a digital reference. The logic's
-  reference is an XSPICE digital oscillator.
+  4160 time points, against about 530 for a whole period without it, so a find would have
+  taken hours.
 - An operating point before the transient started Icarus twice, and the second copy found no
   ports, so the logic sat disconnected. The deck takes its period from .csparam and runs the
   transient alone.
@@ -339,9 +339,17 @@ demodulator clock edge: the logic's output bridges switched in 0.2 ns, and the l
 and the demodulator's clock inverter followed faster than the solver could. The bridges now
 switch in 5 ns.
 
-The next find ran to its end but printed "time reversal" errors from Icarus five times. When
-ngspice rejects a step, the reference edges inside it have already reached Icarus, which cannot
-go back. A comparator edge found in the shorter retry then arrives earlier than those reference
-edges. The logic's input bridges now hold each edge back by 100 ns, more than the longest time
-step, so an edge always reaches the logic after every reference edge that it has seen. The delay
-is the same on rising and falling edges and cancels in the period.
+The next find ran to its end, and its word was within 0.16 Hz of the ring, but Icarus printed
+"time reversal" errors three to five times a run, which void it. When the logic changes an
+output, d_cosim cuts the time step back to that instant, and when ngspice then rejects the
+shortened step it retries at an earlier time than Icarus has already reached. Neither holding
+the logic's input edges back by 100 ns nor an XSPICE digital oscillator as the reference
+removed them, and an output delay in d_cosim longer than the time step stopped every run with
+a time step too small at the first output edge. The reference now runs inside Icarus (a bench
+wrapper, benches/finder_cosim.sv), and the logic holds the drive low during a find, so its
+outputs change about 30 times a find instead of about 180.
+
+In the runs at the six corners that followed, five finds ended with no error. At ss_bcs_hot
+Icarus printed one time reversal and ngspice stopped on a time step too small in the demodulator
+clock's level shifter, 40 us after done, when the drive and demclk resumed. The find itself had
+ended. The bench now stops 0.6 period after done, which leaves the word and done on the record.

@@ -5,9 +5,14 @@ SG13G2. The sensor's two stators sit on the inputs of a continuous-time fully di
 transresistance amplifier. The rotor is biased 3.0 V above the input common mode, so a change of
 C1 - C2 at the 28.3 kHz resonance becomes a current that RF (4.9 MOhm of rhigh) turns into a
 differential voltage. PMOS source followers buffer the amplifier outputs through a band limit
-near 100 kHz, and a square-wave demodulator clocked by the drive clock folds the carrier down to
+near 90 kHz, and a square-wave demodulator clocked by the drive clock folds the carrier down to
 a voltage that an rppd and cap_cmim low-pass smooths. Gain and noise are stated per fF of
 C1 - C2.
+
+The drive frequency must sit on the sensor's resonance, which is not known to better than a few
+percent before it is measured. At start-up and on request, a resonance finder kicks the sensor
+through the stators, counts the period of its free ring-down against a 4 MHz reference in 1.2 V
+logic, and sets the drive's NCO to it.
 
 ```
  stator 1 ──┬───────────[ RF ∥ CF ]──────────────┐
@@ -20,10 +25,45 @@ C1 - C2.
                     bias ── iref (1 uA)     vcm (1.1 V)              clk (drive clock)
 ```
 
+```
+ clk_ref (4 MHz) ─┐    ┌────────────────────── finder logic (SystemVerilog, 1.2 V) ─────────────────────┐
+ rst_n, start ────┼───▶│ sequencer: hold drive and demclk, kick, wait, count, set the NCO, done / fail  │
+                  │    │ period estimator over M rising and M falling edges                            │
+                  │    │ NCO: 24-bit phase accumulator ── drive, drive_en, demclk                      │
+                  │    └───────┬───────────────┬────────────────┬──────────────────────▲───────────────┘
+                  │        level up        level up          level up              level down
+                  │      drive, drive_en     demclk       kick_p, kick_n, cmp_en      ring
+                  │           │                │                │                      │
+              sensor drive ◀──┘   channel clk ◀┘   kick switches at inp, inn    comparator ◀── bufp, bufn
+```
+
 The OTA is a folded cascode with an NMOS input pair in weak inversion and no compensation
 capacitor. The stators' 3 pF put a pole near 10 kHz in the feedback factor, and CF's zero near
 360 kHz restores the phase, so the OTA is made fast and the loop crosses over at two to four
 times that zero.
+
+## Modes
+
+In normal operation the NCO runs at its word, drive_en is high, the sensor's Lorentz drive and
+the demodulator clock (demclk) follow the NCO, the kick switches are open and the comparator is
+off. After reset the word is the nominal one, 118699, which is 28300.05 Hz from 4 MHz.
+
+A rising edge on start begins a find:
+1. drive_en falls and demclk is held low, so only the sensor moves the followers.
+2. The kick switches pull the stators apart in antiphase for 4 nominal periods. While kick_p
+   is high inp goes to vss and inn is held at vcm, and while kick_n is high the reverse.
+3. The comparator is enabled and the logic waits 8 nominal periods for the amplifier to
+   recover.
+4. The logic counts reference cycles over M rising and M falling edges of the comparator
+   output (M = 256), ignoring any edge within a quarter of a nominal period of the last.
+5. The period comes from the difference of the sums of the edge times in the second and first
+   halves of the window, for rising and falling edges together, so a DC offset at the
+   comparator cancels. A shift-subtract divider turns it into the word.
+6. A word within 28.3 kHz +/- 5 % is loaded and done rises. Otherwise, or when fewer than M
+   edges of each kind arrive within M + M/4 nominal periods, the previous word is kept and
+   fail rises. The drive and demclk resume either way.
+
+A find with the product window takes about 9 ms, and a start during a find restarts it.
 
 ## Results
 
@@ -123,7 +163,36 @@ runs, and names the run and netlist level of every figure.
 | Bias | circuit/bias.spice | vdd vss iref vbn vbp vcn vcp |
 | Buffer | circuit/buffer.spice | vdd vss in out vbp |
 | Demodulator | circuit/demod.spice | vdd vss inp inn clk outp outn |
-| Channel | circuit/channel.spice | vdd vss iref vcm clk inp inn outp outn demp demn |
+| Channel | circuit/channel.spice | vdd vss iref vcm clk inp inn outp outn demp demn bufp bufn |
+| Kick switches | circuit/kick.spice | vdd vss inp inn kick_p kick_n vcm |
+| Ring comparator | circuit/comparator.spice | vdd vss inp inn enable out |
+| Level shifter up | circuit/level_up.spice | vdd vddl vss in out |
+| Level shifter down | circuit/level_down.spice | vdd vddl vss in out |
+| Readout | circuit/readout.spice | see below |
+| Finder logic | rtl/finder.sv | clk_ref rst_n start ring, drive drive_en demclk kick_p kick_n cmp_en done fail word[23:0] |
+
+The readout is the top of the analog side. It holds the channel, the kick switches on inp and
+inn, the comparator on bufp and bufn, and a level shifter on every signal between the 1.2 V
+logic and the 3.3 V blocks.
+
+| Readout pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 3.0 to 3.6 V | analog supply |
+| vddl | supply | 1.08 to 1.32 V | logic supply of the level shifters' logic side |
+| iref | input | 1 uA | bias reference current |
+| vcm | input | 1.1 V | common mode of the amplifier, and the kick's hold level |
+| inp, inn | inout | | stators |
+| outp, outn | output | | amplifier outputs |
+| demp, demn | output | | demodulated output |
+| drive, drive_en | input | vddl | NCO output and its enable, shifted to drive_out and drive_en_out |
+| demclk | input | vddl | demodulator clock |
+| kick_p, kick_n | input | vddl | kick switch gates |
+| cmp_en | input | vddl | comparator enable |
+| ring | output | vddl | comparator output |
+| drive_out, drive_en_out | output | vdd | Lorentz drive control for the sensor's driver |
+
+The finder logic runs on vddl from the kit's standard cells. Its word output is the NCO's
+frequency word, for read-back.
 
 The core keeps the OTA drains (outp, outn) apart from the feedback net (fbp, fbn) so that the
 loop bench can cut both loops at the core. The channel joins them. The demodulator crosses its
@@ -134,6 +203,49 @@ The sensor model, model/mems.va, is a Verilog-A mass-spring-damper compiled with
 parallel-plate stators, smooth stoppers, a Lorentz force from the drive current and Q = 1000. It
 starts on the steady orbit of a 10 uA square-wave drive at 28.3 kHz, so the bench must drive its
 spring ends in antiphase around the rotor bias with exactly that current and bound the time step.
+With no field (bfield = 0) it starts at rest, as in every finder bench.
+
+## Resonance finder
+
+The kick switches are four small NMOS devices (W/L = 0.3/2 um). In normal operation their gates
+sit at vss, so they add junction capacitance and about 0.35 pA of leakage at 85 C on each
+input, equally, and no path from vdd. The hold switches to vcm have 1.1 V on both ends then, so
+they leak nothing. A kick of 4 periods at 1.1 V leaves a ring of about 92 fF of C1 - C2, and
+the amplifier is back in linear operation 4 to 11 us after the last kick edge.
+
+The comparator reads the follower outputs after the band limit. It is a resistor-loaded NMOS
+preamplifier (100 um2 input devices, gain near 14), a second stage with a bounded swing and an
+output stage, biased from its own 0.3 uA rhigh reference. Enabled it draws 1.1 to 3.2 uA over
+the corners and delays each edge by 110 to 310 ns. Disabled it draws about 1 pA and its output
+is low. It has no hysteresis, because hysteresis moves rising and falling edges the same way and
+would not cancel.
+
+The level shifter up is an input inverter on vddl, a cross-coupled PMOS pair on vdd whose NMOS
+pull-downs win by 9.5 to 21 times at vddl = 1.08 V, and an output inverter. The level shifter
+down is two inverters on vddl. Neither draws static current.
+
+### Finder benches
+
+| Bench | What runs | Figures |
+|---|---|---|
+| finder | the readout on transistors, the sensor model at zero field with its resonance 1.5 % above nominal, the finder logic in Icarus through d_cosim with M = 64 | error_hz (the word's frequency less the sensor's ring frequency from its capacitance monitor in the same run), ring_ff at the start of the count, recovery_us after the kick, comparator_ua, edges counted, find_ms |
+| finder_rtl | Icarus, the logic around a behavioural sensor, front end and comparator, 23 finds with M = 256 | failures, finds, each find's error in Hz |
+| finder_reset | Icarus, the logic alone through reset | unknown_outputs, drive_hz, failures |
+
+The behavioural model of finder_rtl is a Q = 1000 resonator stepped every 100 ns by its exact
+transition matrix, a front end of 2.6 mV/fF, a comparator offset of up to +/-30 mV, 0.3 mV rms
+of seeded noise and a delay that grows as the ring decays. Its 23 finds cover resonances across
++/-5 % with both ends, offsets of both signs, a sensor that does not ring, resonances 7 % off
+(which must fail and keep the word), a start during a find, a reset during a find and a weak
+ring that exercises the quarter-period hold-off. A find fails its check unless its error is
+within +/-1 Hz, or it raises fail where it must.
+
+In the transistor bench the 4 MHz reference runs inside Icarus, in a bench wrapper around the
+logic (benches/finder_cosim.sv), because an analog source cut the time step at each of its
+edges and would have made one find take hours. The bridges around the logic stand for its input
+and output cells: 1 ns into the logic, 5 ns edges out of it. doc/failures.rst gives the cases met
+on the way, among them the "time reversal" errors of Icarus when ngspice rejects a step after
+the logic has moved on.
 
 ## Channel model
 
@@ -144,8 +256,8 @@ the ports of the `channel` subcircuit, with the follower outputs bufp and bufn a
   input capacitance set the feedback factor as they do there. An ideal CMFB holds the output
   common mode at vcm.
 - The OTA input noise is a white and a flicker source, and RF carries its thermal noise.
-- Each follower is a gain and a level shift behind its output resistance, with the band-limit
-  capacitor at its output.
+- Each follower is a gain and a level shift behind its output resistance. The band-limit
+  capacitor lies across the two follower outputs, as in the demodulator.
 - The demodulator multiplies the follower outputs by tanh((v(clk) - vdd/2)/w) with w = 50 mV,
   which is 1 ns of the 20 ns clock edge. Each low-pass resistor carries its thermal noise, and
   its current is drawn from the follower that the smooth crossbar connects.
@@ -160,8 +272,9 @@ header and netlists that signoff gives the model bench, and fits every parameter
 | cout (and so the GBW) | core with its follower load | output admittance less RF and CF from fdrive/3 to 3 fdrive |
 | cin | core, inputs driven, outputs held | input current less RF and CF |
 | white and flicker input noise | core as a unity-gain follower | .noise at fdrive and a decade below |
-| follower gain, shift, rout, band-limit capacitor | buffer, unloaded | .op and .ac at 10 Hz, one pole fitted to the output impedance |
+| follower gain, shift, rout | buffer, unloaded | .op and .ac at 10 Hz, rout from the real part of the output impedance |
 | low-pass resistor and capacitor | demodulator, crossbar held | one pole fitted to the output impedance |
+| band-limit capacitor | demodulator, crossbar held, inputs driven | input admittance less the fitted low-pass, up to 10 fdrive |
 
 CF comes out near 67 fF at typical, not the drawn 90 fF, because RF's body capacitance to the
 substrate returns part of the feedback current to ground. Fitting at the carrier keeps that in
@@ -190,21 +303,30 @@ from 71.4 to 38.0 MHz, en at fdrive rises from 24.7 to 33.6 nV/rtHz and the core
 ## Layout
 
 The core is drawn by layout/core.tcl in Magic from the kit's device generators, and
-layout/fix_resistors.py then adds the nSD and EXTBlock layers that Magic leaves off rhigh. The
-NMOS devices sit in one row and the PMOS devices in another, with a channel of Metal3 tracks
-between them, one a net. NMOS terminals rise to their track on Metal2 and PMOS terminals drop to
-theirs on Metal4, and the p and n tracks are mirrored about fbp and fbn.
+layout/fix_resistors.py then adds the nSD and EXTBlock layers that Magic leaves off rhigh. It is
+a mirror image about its centre line: the script draws the p half (inp, outp, fbp) left of the
+axis and draws the same lines again mirrored for the n half, devices and wiring alike, so every
+net and its twin share a track height. The NMOS devices sit in one row and the PMOS devices in
+another, with a channel of Metal3 tracks between them, one a net. NMOS terminals rise to their
+track on Metal2 and PMOS terminals drop to theirs on Metal4.
 
-- The input pair is a common-centroid row ABBAABBA of its eight units (xm1a..d on inp, xm2a..d
-  on inn), with a dummy at each end whose terminals are all on vss.
-- The folding sinks, NMOS cascodes, folding sources and PMOS cascodes are placed as mirrored
-  pairs, and so are the CMFB tails and pairs. Each CMFB input device has its own well, tied to
-  its source.
-- The two CF lie side by side after the input pair, top plates on inp and inn.
-- RF is ten rhigh strips a side under the rows. RFp lies above a grounded tap strip and RFn
-  below it, each with its input end next to the strip, so the segments with the largest
-  antiphase swing are the farthest apart. The CMFB resistors are four strips each, further down.
+- From the axis outwards the NMOS row holds the CMFB diodes (on the axis), one tail finger a
+  side, the folding sink and cascode, the input units and CF. The PMOS row holds the folding
+  source, the PMOS cascode over the NMOS cascode, and the CMFB pair with its tails. Each CMFB
+  input device has its own well, tied to its source.
+- The input pair is a common-centroid row ABBA BAAB of its eight units (xm1a..d on inp, xm2a..d
+  on inn) about the axis, with a dummy at each end whose terminals are all on vss.
+- RF and the CMFB resistors lie beside the rows, RFp left of the p half and RFn right of the n
+  half, so the two antiphase resistors are the full width of the rows apart.
+- Only the places where inp and inn, and foldp and foldn, change sides, and the CMFB diode column
+  on the axis, differ from the mirror image (13 um2 of shapes within 2.8 um of the axis, from a
+  KLayout comparison of the GDS with its own mirror image).
 - Every device has its own guard ring, and the substrate is tapped only to vss.
+
+In the extracted netlist fbp and fbn no longer couple to the opposite input (0.72 against
+0.09 fF before), and each coupling of a supply-driven node to the p half equals its twin to
+within 0.01 fF, apart from vcm (2.40 against 2.32 fF to the inputs), which the bench drives
+through 10 kOhm.
 
 ![Core layout](doc/core_layout.png)
 
@@ -213,17 +335,39 @@ The picture is rendered by `make render` (layout/render.py in KLayout) from the 
 
 | Figure | Value | Run |
 |---|---|---|
-| Area (core.area_um2) | 21722 um2 | `signoff run signoff/core.toml` |
-| Extracted wiring capacitance (core.wiring_fF) | 934 fF | `signoff run signoff/core.toml` |
-| DRC, kit's KLayout deck | no error | `signoff run signoff/core.toml` |
-| LVS, Magic and netgen | match | `signoff run signoff/core.toml` |
-| Differential margin of the core alone (core_margin_dm, at least 60 deg) | 93.5, 95.5 and 77.3 deg at typical, slow and fast | `signoff run signoff/core.toml` |
+| Area (core.area_um2) | CORE_AREA um2 (481 x 44 um) | CI's `signoff run signoff/core.toml` |
+| Extracted wiring capacitance (core.wiring_fF) | CORE_WIRING fF | CI's `signoff run signoff/core.toml` |
+| DRC, kit's KLayout deck | no error | CI's `signoff run signoff/core.toml` |
+| LVS, Magic and netgen | match | CI's `signoff run signoff/core.toml` |
+| Differential margin of the core alone with the followers and demodulator (core_margin_dm, at least 60 deg) | CORE_MARGINS deg at typical, slow and fast | CI's `signoff run signoff/core.toml` |
 
-signoff/core.toml judges the core alone, with the sensor at rest and 2 pF on each input and the
-followers on the feedback net (benches/core_loop.sp). Its planted fault, input_gate_swap,
-straps the gate of xm1c to inn, and LVS catches it. The CMFB polarity fault of
-signoff/rhimex.toml swaps the CMFB drains in the schematic and in the layout together, because
-the benches simulate the layout.
+signoff/core.toml judges the core alone, with the sensor at rest and 2 pF on each input, the
+followers on the feedback net and the demodulator behind them with its crossbar held
+(benches/core_loop.sp). Its planted fault, input_gate_swap, straps the gate of xm1c to inn, and
+LVS catches it. The CMFB polarity fault of signoff/rhimex.toml swaps the CMFB drains in the
+schematic and in the layout together, because the benches simulate the layout.
+
+### Area of the whole channel
+
+Only the core is drawn. The other blocks are given by the sum of their device areas (W times L
+of every MOS device, rppd, rhigh and cap_cmim), which leaves out spacing, guard rings and
+wiring, so the total is an estimate until they are drawn. The finder logic's standard-cell area
+is not known yet, because its flow is not built.
+
+| Block | Area (um2) | Source |
+|---|---|---|
+| Core (OTA, CMFB, RF, CF) | CORE_AREA | drawn |
+| Bias | 40 | device area |
+| Buffers (two) | 204 | device area |
+| Demodulator (band limit 26 pF and low-pass 50 pF of cap_cmim) | 50,866 | device area |
+| Kick switches | 2 | device area |
+| Ring comparator | 712 | device area |
+| Level shifters (six up, one down) | 42 | device area |
+| Readout, estimate | READOUT_AREA | |
+
+The cap_cmim outside the core is 75.9 pF: 18 pF across the crossbar inputs, 4 pF from each of
+them to ground and 49.9 pF in the low-pass. Before the band limit was moved across the
+followers it was 129.8 pF.
 
 ## Crossings
 
@@ -243,22 +387,31 @@ signoff/rhimex.toml. In the last `make crossings` run, on the extracted core, ev
 own row is met at every case. The stretch row noise_typical is shown missed at the hot cases,
 because `--corner` also applies this typical-only row there.
 
+That run predates the mirrored core, the band limit across the followers and the finder, and
+doc/crossings.rst has not been regenerated since. The kick switches, the comparator and the
+level shifters were run at fast_cold, ss_bcs_hot and ff_wcs_cold while they were designed, and
+the finder bench runs at all six corners of the project's configuration, but `make crossings`
+does not cover them yet. signoff/pending keeps this open.
+
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | compiles the sensor and channel models into build/osdi/ |
+| `make` | compiles the sensor and channel models into build/osdi/ and the finder logic for the transistor bench into build/rtl/ |
 | `make bench CORNER=slow` | chain bench: sensor model, whole channel, demodulated output per fF |
 | `make noise CORNER=fast` | front-end bench: .noise converted to zF/rtHz at 28.3 kHz |
 | `make layout` | draws the core, then DRC, LVS and extraction (`signoff run signoff/core.toml`), prints its area and wiring capacitance, and reruns the loop and front-end benches at typical |
 | `make render` | renders doc/core_layout.png from the built GDS |
+| `make finder CORNER=typical` | a whole find on the readout's transistors with the finder logic in Icarus (M = 64) |
+| `make rtl` | the finder's Icarus benches, whole finds around the behavioural model and the reset test |
 | `make test` | builds the core's GDS, runs the measurement tests, then `signoff run` on each configuration in signoff/, then the open items |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and corner ranges (crossings/rhimex.toml, outside CI), then doc/crossings.rst |
 | `make model CORNER=slow` | fits the channel model at the corner, runs the chain on the transistors and on the model, and prints the fitted parameters with the agreement |
 | `make model-sweep CORNER=typical` | demodulated output from 1 fF of C1 - C2 to full scale on the model, with three transistor points (model/sweep.toml, outside CI), into build/model/CORNER/sweep.csv |
 | `make datasheet` | the model sweep, both sign-off configurations afresh, the curve benches of datasheet/rhimex.toml and the model at typical, slow and fast, then doc/datasheet.rst and its plots |
 
-The project needs ngspice 45, OpenVAF, Magic, Netgen, KLayout, the IHP SG13G2 PDK under $PDK_ROOT,
+The project needs ngspice 45 with its Icarus co-simulation library (ivlng), Icarus Verilog 13,
+OpenVAF, Magic, Netgen, KLayout, the IHP SG13G2 PDK under $PDK_ROOT,
 Python 3 with numpy, scipy, matplotlib and pytest (`python3 -m pip install numpy scipy matplotlib pytest`),
 and `signoff`, the sign-off tool of the machine image. The last line of
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
@@ -267,9 +420,20 @@ the Python packages and calls `make test`.
 
 ## Open items
 
-signoff/pending lists what is not met or not built, and it is empty: every row of the
-specification is met and every part is built. The four planted faults are in tests/faults/:
-a swap of the demodulator's phases, which the channel_typical row catches, a CMFB polarity swap,
-which the startup row catches, the tail mirror slip, which model_agreement catches, and the input
-gate strap of the layout, which LVS catches. The design
-review is kept in doc/design_review.rst and the design failures in doc/failures.rst.
+signoff/pending lists every row that is not met and every part that is not built, and `make
+test` prints it. signoff/rhimex.toml therefore ends SIGNOFF OPEN, not PASS:
+- The finder's OpenROAD flow is not built, so finder_slack_slow, finder_slack_fast and
+  finder_route have no figure, and the logic's area is not known.
+- psrr_mirror (at least 75 dB at the worst of 30 samples) is missed after three recorded
+  attempts, PSRR_MIRROR_NOTE.
+- noise_demod_held (237 zF/rtHz) is missed after three recorded attempts, with 246.4 as the best
+  figure and about 244 as the floor of this front end and low-pass.
+- The model-level find bench (finder_search) is not built.
+- doc/datasheet.rst and doc/crossings.rst predate this design and have not been regenerated.
+FINDER_PENDING_NOTE
+
+The five planted faults are in tests/faults/: a swap of the demodulator's phases, which the
+channel_typical row catches, a CMFB polarity swap, which the startup row catches, the tail mirror
+slip, which model_agreement catches, a period sum taken from rising edges alone in the finder
+logic, which finder_rtl catches, and the input gate strap of the layout, which LVS catches. The
+design review is kept in doc/design_review.rst and the design failures in doc/failures.rst.
