@@ -23,8 +23,10 @@ cs2 inn 0 {cstator}
 
 xchannel vdd 0 iref vcm clk inp inn outp outn demp demn bufp bufn channel
 
-* The input and output common mode is a hint for the operating point at the cold corner.
+* The common mode of the amplifier and the followers is a hint for the operating point at the cold corner.
 .nodeset v(inp)=1.1 v(inn)=1.1 v(outp)=1.1 v(outn)=1.1
++ v(bufp)=2 v(bufn)=2 v(xchannel.xbufp.follower)=2 v(xchannel.xbufn.follower)=2
++ v(xchannel.xdemod.filterp)=2 v(xchannel.xdemod.filtern)=2
 
 .control
 save v(demp) v(demn) v(cmon) v(clk) v(fdrive)

@@ -29,6 +29,7 @@ xreadout vdd vddl 0 iref vcm inp inn outp outn demp demn drive drive_en demclk k
 + drive_out drive_en_out readout
 
 * RESET AND START
+* Reset is asserted by an edge at 20 ns: a level held from time zero gives the logic no edge.
 vreset rst_n 0 pwl(0 {vddl} 20n {vddl} 21n 0 1u 0 1.01u {vddl})
 vstart start 0 pwl(0 0 {request} 0 {request+10n} {vddl} {request+1u} {vddl} {request+1.01u} 0)
 

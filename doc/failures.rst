@@ -353,3 +353,12 @@ In the runs at the six corners that followed, five finds ended with no error. At
 Icarus printed one time reversal and ngspice stopped on a time step too small in the demodulator
 clock's level shifter, 40 us after done, when the drive and demclk resumed. The find itself had
 ended. The bench now stops 0.6 period after done, which leaves the word and done on the record.
+
+Operating point of the chain bench at the slow corner
+-----------------------------------------------------
+
+With the band-limit capacitors across the followers, the chain bench's first operating point at
+the slow corner failed gmin and source stepping and fell back to a transient one. Its figures
+came from the transient's own operating point, which converged, so they stood. The bench now
+gives the same hints at the follower and crossbar nodes as the frontend bench, and the operating
+point converges by gmin stepping with the same figures (2.031 mV/fF at slow, 1.440 at typical).
