@@ -67,66 +67,89 @@ A find with the product window takes about 9 ms, and a start during a find resta
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/rhimex.toml`, the configuration
-that `make test` runs, at the commit that planted the fault of the channel model. Its verdict
-was SIGNOFF PASS. The core (OTA, CMFB, RF
-and CF) is simulated from its extracted layout (wiring capacitance only), and the bias
-generator, followers and demodulator from their schematic netlists with junction areas.
-signoff words every verdict of this configuration "met on the schematic", because those three
-blocks are not drawn. The channel model's rows compare
-the model with these netlists.
+All figures below come from one run of `.ci/run` on a clean clone of the commit that ended the
+finder bench shortly after done (aa68546), with an empty HOME. It ran the measurement tests and
+`signoff run` on both configurations in 28 min 36 s on 8 cores. signoff/core.toml ended SIGNOFF
+PASS and signoff/rhimex.toml SIGNOFF OPEN, every failure standing in signoff/pending. The core
+(OTA, CMFB, RF and CF) is simulated from its extracted layout (wiring capacitance only), and
+every other block from its schematic netlist with junction areas, so signoff words these rows
+"met on the schematic". The finder logic runs as RTL in Icarus. The channel model's rows compare
+the model with these netlists. Two later commits gave the chain bench operating-point hints and
+added a comment to the finder deck; the chain bench was rerun at slow and typical after them and
+gave the same figures.
 
-The configuration holds the three corners of the specification, typical (tt, 3.3 V, 27 C), slow
-(ss, wcs resistors and capacitors, 3.0 V, -40 C) and fast (ff, bcs, 3.6 V, 85 C), and three
-crossings of its ranges that failed once and were mended: fast_cold (ff, bcs, 3.6 V, -40 C),
-ss_bcs_hot (ss devices, bcs passives, 3.0 V, 85 C) and ff_wcs_cold (ff devices, wcs passives,
-3.6 V, -40 C).
+The configuration holds the three corners of the specification, typical (tt, 3.3 V, 27 C,
+vddl 1.2 V), slow (ss, wcs resistors and capacitors, 3.0 V, -40 C, vddl 1.08 V) and fast (ff,
+bcs, 3.6 V, 85 C, vddl 1.32 V), and three crossings of its ranges that failed once and were
+mended: fast_cold (ff, bcs, 3.6 V, -40 C), ss_bcs_hot (ss devices, bcs passives, 3.0 V, 85 C) and
+ff_wcs_cold (ff devices, wcs passives, 3.6 V, -40 C).
 
 | Row | Limit | Typical | Slow | Fast | fast_cold | ss_bcs_hot | ff_wcs_cold |
 |---|---|---|---|---|---|---|---|
 | noise (zF/rtHz at 28.3 kHz) | at most 250 | 157.8 | 115.6 | 212.5 | 147.9 | 213.0 | 115.3 |
 | noise_typical, stretch | at most 160 | 157.8 | | | | | |
-| gain (mV/fF) | 1.6 to 4.0 | 2.60 | 3.77 | 1.70 | 2.27 | 1.70 | 3.77 |
-| thd (dBc at 1.0 V peak) | at most -55 | -72.7 | -74.2 | -72.7 | -74.3 | -72.5 | -74.5 |
-| phase_margin_dm (deg) | at least 55 | 93.5 | 95.5 | 77.3 | 94.0 | 76.0 | 95.1 |
-| phase_margin_cm (deg) | at least 55 | 83.4 | 91.4 | 73.5 | 81.6 | 74.1 | 91.1 |
-| offset, 3 sigma of 30 samples (mV) | within 30 | 8.2 | | | | | |
-| psrr, worst of 30 samples, stretch (dB) | at least 60 | 68.6 | | | | | |
-| supply_current (uA) | at most 40 | 18.9 | | | | | |
+| gain (mV/fF) | 1.6 to 4.0 | 2.60 | 3.78 | 1.70 | 2.27 | 1.70 | 3.78 |
+| thd (dBc at 1.0 V peak) | at most -55 | -64.7 | -66.2 | -64.7 | -66.3 | -64.4 | -66.6 |
+| phase_margin_dm (deg) | at least 55 | 91.9 | 95.5 | 74.0 | 92.2 | 72.8 | 95.2 |
+| phase_margin_cm (deg) | at least 55 | 74.7 | 81.4 | 67.0 | 72.1 | 67.8 | 80.9 |
+| offset, 3 sigma of 30 samples (mV) | within 30 | 5.9 | | | | | |
+| psrr, worst of 30 samples, stretch (dB) | at least 60 | 74.6 | | | | | |
+| supply_current, readout with the finder idle (uA) | at most 40 | 18.9 | | | | | |
 | supply_budget, stretch (uA) | at most 20 | 18.9 | | | | | |
-| channel_typical (mV/fF) | 0.8 to 2.6 | 1.39 | | | | | |
-| channel (mV/fF) | 0.8 to 2.6 | 1.39 | 1.95 | 0.93 | 1.29 | 0.92 | 2.00 |
-| startup (us from the start of the ramp) | at most 200 | 9.7 | 9.9 | 10.4 | 9.7 | 10.2 | 9.8 |
-| model_agreement (%) | within 5 | +0.34 | | | | | |
-| dynamic_range, recorded, estimate (dB) | none | 116.5 | | | | | |
+| channel_typical (mV/fF) | 0.8 to 2.6 | 1.44 | | | | | |
+| channel (mV/fF) | 0.8 to 2.6 | 1.44 | 2.03 | 0.96 | 1.33 | 0.95 | 2.08 |
+| startup (us from the start of the ramp) | at most 200 | 9.7 | 9.8 | 10.3 | 9.7 | 10.2 | 9.8 |
+| model_agreement (%) | within 5 | +0.22 | | | | | |
+| dynamic_range, recorded, estimate (dB) | none | 116.6 | | | | | |
+| finder_typical (Hz) | within 2 | +0.09 | | | | | |
+| finder (Hz) | within 2 | +0.09 | +0.05 | +0.16 | -0.06 | +0.01 | +0.16 |
+| finder_rtl, failed checks | 0 | 0 | | | | | |
+| finder_reset, unknown outputs | 0 | 0 | | | | | |
+| finder_slack_slow, finder_slack_fast, finder_route | | not built | | | | | |
 
-The project's own configuration adds six rows, all met in the same run:
+The project's own configuration adds these rows:
 
-| Own row | Limit | Worst | Where |
-|---|---|---|---|
-| noise_demod, the estimate after the demodulator (zF/rtHz) | at most 250 | 249.3 | ss_bcs_hot |
-| phase_margin_dm_held (deg) | at least 60 | 76.0 | ss_bcs_hot |
-| phase_margin_cm_held (deg) | at least 60 | 73.5 | fast |
-| startup_level_p and startup_level_n, output against vcm after start-up (mV) | within 100 | -79.4 | ff_wcs_cold |
-| sensor_orbit, change of the C1 - C2 amplitude over the chain run (%) | at most 1 | 0.17 | ss_bcs_hot |
+| Own row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| noise_demod, the estimate after the demodulator (zF/rtHz) | at most 250 | 247.3 | ss_bcs_hot | met |
+| noise_demod_held (zF/rtHz) | at most 237 | 247.3 | ss_bcs_hot | open, 246.2 at fast |
+| offset_held, 3 sigma of 30 samples (mV) | within 6 | 5.9 | typical | met |
+| psrr_nominal, without mismatch (dB) | at least 75 | 101.2 | typical | met |
+| psrr_mirror, worst of 30 samples (dB) | at least 75 | 74.6 | typical, sample 5 | open |
+| phase_margin_dm_held (deg) | at least 60 | 72.8 | ss_bcs_hot | met |
+| phase_margin_cm_held (deg) | at least 60 | 67.0 | fast | met |
+| startup_level_p and startup_level_n, output against vcm after start-up (mV) | within 100 | -79.4 | ff_wcs_cold | met |
+| sensor_orbit, change of the C1 - C2 amplitude over the chain run (%) | at most 1 | 0.17 | ss_bcs_hot | met |
+| finder_reset_drive, failed checks after reset | 0 | 0 | | met |
 
 We also keep the gain 5 % inside its limits (1.68 to 3.8 mV/fF), which every corner meets with
-1.70 to 3.77. All three planted faults of this configuration are caught in the same run.
+1.70 to 3.78. All four planted faults of this configuration are caught in the same run, and the
+layout fault of signoff/core.toml in its own run.
 
 Figures printed by the same run that no row judges:
 
 | Figure | Typical | Slow | Fast | fast_cold | ss_bcs_hot | ff_wcs_cold |
 |---|---|---|---|---|---|---|
-| OTA input noise, en_nv (nV/rtHz) | 24.7 | 20.1 | 28.6 | 18.8 | 30.2 | 18.8 |
-| Noise fold over the odd harmonics, noise_fold | 1.076 | 1.066 | 1.082 | 1.083 | 1.083 | 1.065 |
-| Odd harmonics that hold 99 % of the folded noise | 11 | 7 | 13 | 11 | 13 | 7 |
-| Demodulated gain, demod_gain_mv_per_ff (mV/fF) | 1.39 | 1.96 | 0.93 | 1.28 | 0.92 | 1.97 |
-| Full-scale demodulation error, fullscale_demod_error_pct (%) | -1.66 | -1.76 | -1.56 | -1.24 | -1.83 | -1.62 |
-| Differential loop crossover (MHz) | 1.61 | 2.49 | 1.22 | 1.95 | 1.17 | 2.69 |
+| OTA input noise, en_nv (nV/rtHz) | 24.7 | 20.1 | 28.5 | 18.8 | 30.2 | 18.8 |
+| Noise fold over the odd harmonics, noise_fold | 1.083 | 1.072 | 1.090 | 1.090 | 1.091 | 1.071 |
+| Odd harmonics that hold 99 % of the folded noise | 11 | 9 | 15 | 13 | 15 | 9 |
+| Demodulated gain, demod_gain_mv_per_ff (mV/fF) | 1.44 | 2.04 | 0.96 | 1.31 | 0.96 | 2.05 |
+| Full-scale demodulation error, fullscale_demod_error_pct (%) | -2.05 | -2.09 | -1.94 | -1.60 | -2.07 | -1.93 |
+| Differential loop crossover (MHz) | 1.51 | 2.40 | 1.16 | 1.81 | 1.11 | 2.58 |
 | 5 MOhm rhigh alone in .noise against 4kT/R | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
+| Ring at the start of the count, ring_ff (fF of C1 - C2) | 90.7 | 90.3 | 89.9 | 91.6 | 88.8 | 91.1 |
+| Amplifier recovery after the kick, recovery_us (us) | 6.4 | 13.5 | 3.9 | 5.2 | 4.3 | 9.0 |
+| Comparator current while enabled, comparator_ua (uA) | 1.80 | 1.07 | 3.10 | 2.32 | 2.35 | 1.43 |
+| Ring edges counted, edges | 128 | 128 | 128 | 128 | 128 | 128 |
+| Find from start to done, find_ms (ms, M = 64) | 2.66 | 2.66 | 2.66 | 2.66 | 2.66 | 2.66 |
+
+finder_rtl ran 23 finds with M = 256. The 19 that must succeed erred by -0.33 to -0.05 Hz, and
+the four that must fail (7 % above and below nominal, a sensor that does not ring, and a ring
+held under a 10 mV offset) raised fail and kept the word. finder_reset counted no unknown output
+at eight points around reset and measured the drive at 28300.05 Hz over 2000 periods.
 
 The offset bench also runs the drive clock with no signal. Over the 30 mismatch samples at
-typical the demodulated output reads -2.6 to +3.5 uV, which is -1.9 to +2.5 zF of C1 - C2.
+typical the demodulated output reads -0.97 to +1.49 zF of C1 - C2.
 
 Notes on these figures:
 - The noise after the demodulator is an estimate from .noise of the linear front end, because
@@ -134,24 +157,33 @@ Notes on these figures:
   noise at the crossbar input over every odd harmonic up to the 199th, weighted 1/k, and fails
   unless the tail past the last one is under 1 %. The low-pass resistors' noise is added at
   baseband with the demodulated gain from a short clocked transient. It meets 250 zF/rtHz by
-  0.8 % at fast and by 0.3 % at ss_bcs_hot.
-- Each follower drives the crossbar through 25 kOhm of rppd with 40 pF to ground, one pole near
-  100 kHz, so the amplifier noise near the loop crossover does not fold down with the carrier
-  harmonics. With the smaller low-pass resistors it takes the demodulated gain about 16 % below
-  the first cut's (1.39 against 1.66 mV/fF at typical in the chain row).
+  1.5 % at fast and by 1.1 % at ss_bcs_hot, and misses the 237 that noise_demod_held asks.
+- Each follower drives the crossbar through 25 kOhm of rppd. The band limit is 18 pF across the
+  crossbar inputs with 4 pF from each of them to ground, one differential pole near 90 kHz, so
+  the amplifier noise near the loop crossover does not fold down with the carrier harmonics.
 - The full-scale demodulation error compares the demodulated gain at 1.0 V peak with the gain at
   a tenth of it. At full scale the band limit draws up to about 3 uA from each follower, close
-  to its 3 uA bias, and the gain falls by 1.2 to 1.8 %.
-- The thd bench also prints thd_buffered_dbc, -17.3 to -19.3 dBc over the six corners. It is
+  to its 3 uA bias, and the gain falls by 1.6 to 2.1 %.
+- The thd bench also prints thd_buffered_dbc, -17.8 to -19.7 dBc over the six corners. It is
   taken at the crossbar input, which carries the low-pass current chopped by the crossbar through
   the band limit, so its odd harmonics are the demodulator's switched load and not the followers'
-  distortion. No row uses it.
+  distortion. No row uses it. The follower's 30 um2 gate carries part of that load back to the
+  amplifier outputs, which is why thd reads -64 to -67 dBc and not the -72 to -75 dBc of the
+  10 um2 follower before.
 - Start-up also requires both outputs to end within 100 mV of vcm, so an output stuck at a rail
   cannot pass as settled. The outputs end furthest from vcm at ff_wcs_cold (79 mV below), where
   the CMFB's common-mode error is largest.
+- finder.error_hz is the frequency of the word that the NCO is set to, less the ring frequency
+  of the sensor model taken from its capacitance monitor over the count window of the same run.
+  The resonance parameter is 1.5 % above nominal, and gear integration puts the simulated ring
+  near 28712 to 28727 Hz. The ring is about 90 fF when the count starts, and the comparator
+  current is the readout's supply current during the count less that of the normal operation
+  just before the find.
 
 The datasheet, doc/datasheet.rst, is generated with its plots by `make datasheet` from fresh
-runs, and names the run and netlist level of every figure.
+runs and names the run and netlist level of every figure. Its committed copy predates the
+mirrored core, the band limit across the followers and the finder, and was not regenerated for
+them, so its figures are those of the earlier channel.
 
 ## Blocks
 
@@ -288,17 +320,20 @@ bench does. dr_db is the full scale, a carrier of 1.0 V peak at the OTA outputs 
 model gain (383 fF of C1 - C2 at typical), over that noise in a 10 Hz bandwidth. It is an
 estimate.
 
-At typical the sign-off run above gives a demodulated output of 1.392 mV/fF on the model against
-1.387 on the transistors (+0.34 %), 157.5 zF/rtHz of model input noise against 157.8 on the
-transistors, and 116.5 dB of dynamic range. `make model CORNER=slow` and `CORNER=fast` print the
-same record at the other corners, and doc/datasheet.rst tabulates all three.
+At typical the CI run above gives a demodulated output of 1.443 mV/fF on the model against
+1.440 on the transistors (+0.22 %), 157.6 zF/rtHz of model input noise against 157.8 on the
+transistors, and 116.6 dB of dynamic range. The band-limit capacitor fits to 20.1 pF across the
+followers. `make model CORNER=slow` and `CORNER=fast` print the same record at the other
+corners. doc/datasheet.rst tabulates the three corners of the earlier channel, whose band limit
+was 40 pF from each follower to ground.
 
 The planted fault tail_mirror_ratio draws the tail-unit diode of the bias generator twice as
 wide. The OTA tail then gets about half its current, the CMFB runs out of range, and the channel's
 outputs leave vcm, so the transistors demodulate almost nothing. The fit, made with the core's
-inputs held at 1.1 V, follows the slip: in the fault's run gm falls from 86.4 to 48.8 uS, the GBW
-from 71.4 to 38.0 MHz, en at fdrive rises from 24.7 to 33.6 nV/rtHz and the core's output sits
-1.0 V above vcm. The model still demodulates 1.38 mV/fF, and model_agreement catches the fault.
+inputs held at 1.1 V, follows the slip: in the fault's run of the CI run above gm falls from 86.4
+to 48.8 uS, the GBW from 73.7 to 38.3 MHz, en at fdrive rises from 24.7 to 33.6 nV/rtHz and the
+core's output sits 1.0 V above vcm. The model still demodulates 1.44 mV/fF, and model_agreement
+catches the fault.
 
 ## Layout
 
@@ -335,11 +370,11 @@ The picture is rendered by `make render` (layout/render.py in KLayout) from the 
 
 | Figure | Value | Run |
 |---|---|---|
-| Area (core.area_um2) | CORE_AREA um2 (481 x 44 um) | CI's `signoff run signoff/core.toml` |
-| Extracted wiring capacitance (core.wiring_fF) | CORE_WIRING fF | CI's `signoff run signoff/core.toml` |
+| Area (core.area_um2) | 21102 um2 (481 x 44 um) | CI's `signoff run signoff/core.toml` |
+| Extracted wiring capacitance (core.wiring_fF) | 910 fF | CI's `signoff run signoff/core.toml` |
 | DRC, kit's KLayout deck | no error | CI's `signoff run signoff/core.toml` |
 | LVS, Magic and netgen | match | CI's `signoff run signoff/core.toml` |
-| Differential margin of the core alone with the followers and demodulator (core_margin_dm, at least 60 deg) | CORE_MARGINS deg at typical, slow and fast | CI's `signoff run signoff/core.toml` |
+| Differential margin of the core alone with the followers and demodulator (core_margin_dm, at least 60 deg) | 91.9, 95.5 and 74.0 deg at typical, slow and fast | CI's `signoff run signoff/core.toml` |
 
 signoff/core.toml judges the core alone, with the sensor at rest and 2 pF on each input, the
 followers on the feedback net and the demodulator behind them with its crossbar held
@@ -356,14 +391,14 @@ is not known yet, because its flow is not built.
 
 | Block | Area (um2) | Source |
 |---|---|---|
-| Core (OTA, CMFB, RF, CF) | CORE_AREA | drawn |
+| Core (OTA, CMFB, RF, CF) | 21,102 | drawn |
 | Bias | 40 | device area |
 | Buffers (two) | 204 | device area |
 | Demodulator (band limit 26 pF and low-pass 50 pF of cap_cmim) | 50,866 | device area |
 | Kick switches | 2 | device area |
 | Ring comparator | 712 | device area |
 | Level shifters (six up, one down) | 42 | device area |
-| Readout, estimate | READOUT_AREA | |
+| Readout, estimate | 72,968 | |
 
 The cap_cmim outside the core is 75.9 pF: 18 pF across the crossbar inputs, 4 pF from each of
 them to ground and 49.9 pF in the low-pass. Before the band limit was moved across the
@@ -425,12 +460,14 @@ test` prints it. signoff/rhimex.toml therefore ends SIGNOFF OPEN, not PASS:
 - The finder's OpenROAD flow is not built, so finder_slack_slow, finder_slack_fast and
   finder_route have no figure, and the logic's area is not known.
 - psrr_mirror (at least 75 dB at the worst of 30 samples) is missed after three recorded
-  attempts, PSRR_MIRROR_NOTE.
+  attempts, with 74.6 dB at the worst sample and 101.2 dB without mismatch. The input
+  devices' own gate-to-drain capacitance sets it, not the drawing.
 - noise_demod_held (237 zF/rtHz) is missed after three recorded attempts, with 246.4 as the best
   figure and about 244 as the floor of this front end and low-pass.
 - The model-level find bench (finder_search) is not built.
 - doc/datasheet.rst and doc/crossings.rst predate this design and have not been regenerated.
-FINDER_PENDING_NOTE
+- The kick switches, the comparator and the level shifters have not been through `make
+  crossings`.
 
 The five planted faults are in tests/faults/: a swap of the demodulator's phases, which the
 channel_typical row catches, a CMFB polarity swap, which the startup row catches, the tail mirror
