@@ -74,9 +74,9 @@ PASS and signoff/rhimex.toml SIGNOFF OPEN, every failure standing in signoff/pen
 (OTA, CMFB, RF and CF) is simulated from its extracted layout (wiring capacitance only), and
 every other block from its schematic netlist with junction areas, so signoff words these rows
 "met on the schematic". The finder logic runs as RTL in Icarus. The channel model's rows compare
-the model with these netlists. Two later commits gave the chain bench operating-point hints and
-added a comment to the finder deck; the chain bench was rerun at slow and typical after them and
-gave the same figures.
+the model with these netlists. Later commits gave the chain bench operating-point hints, added a
+comment to the finder deck and changed only documents. The chain bench was rerun at all six
+corners after them and gave the same figures.
 
 The configuration holds the three corners of the specification, typical (tt, 3.3 V, 27 C,
 vddl 1.2 V), slow (ss, wcs resistors and capacitors, 3.0 V, -40 C, vddl 1.08 V) and fast (ff,
