@@ -49,7 +49,7 @@ the demodulator clock (demclk) follow the NCO, the kick switches are open and th
 off. After reset the word is the nominal one, 118699, which is 28300.05 Hz from 4 MHz.
 
 A rising edge on start begins a find:
-1. drive_en falls and demclk is held low, so only the sensor moves the followers.
+1. drive_en falls and drive and demclk are held low, so only the sensor moves the followers.
 2. The kick switches pull the stators apart in antiphase for 4 nominal periods. While kick_p
    is high inp goes to vss and inn is held at vcm, and while kick_n is high the reverse.
 3. The comparator is enabled and the logic waits 8 nominal periods for the amplifier to
