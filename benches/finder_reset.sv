@@ -6,12 +6,12 @@ module finder_reset;
     localparam real FREF = 4.0e6;
     localparam real FNOM = 28.3e3;
     localparam real TOLERANCE = 0.5;  // Hz
-    localparam int NOMINAL = 118699;
+    localparam int NOMINAL = 9263039;
     localparam int PERIODS = 2000;    // drive periods counted, 70.7 ms
 
     logic clk_ref = 1'b0, rst_n, start = 1'b0, ring = 1'b0;
     logic drive, drive_en, demclk, kick_p, kick_n, cmp_en, done, fail;
-    logic [23:0] word;
+    logic [23:0] period;
 
     finder dut (.*);
 
@@ -20,18 +20,19 @@ module finder_reset;
     // CHECKS
     int unknown_outputs = 0, failures = 0, samples = 0;
 
-    // Every output bit that is X or Z counts, and a known output must hold its after-reset value.
-    task automatic sample(input string when);
+    // Every output bit that is X or Z counts, and a known output must hold its value in reset, or
+    // after the first reference edge that follows the release.
+    task automatic sample(input string when, input bit released);
         logic [31:0] outputs;
         int unknown = 0;
-        outputs = {drive, drive_en, demclk, kick_p, kick_n, cmp_en, done, fail, word};
+        outputs = {drive, drive_en, demclk, kick_p, kick_n, cmp_en, done, fail, period};
         for (int i = 0; i < 32; i++)
             if ($isunknown(outputs[i])) unknown++;
         unknown_outputs += unknown;
         samples++;
         if (unknown != 0) $display("%0d unknown output bits %s", unknown, when);
-        if (word !== 24'(NOMINAL) || drive_en !== 1'b1 || demclk !== drive
-                || {kick_p, kick_n, cmp_en, done, fail} !== 5'b00000) begin
+        if (period !== 24'(NOMINAL) || drive_en !== released || demclk !== drive
+                || (!released && drive !== 1'b0) || {kick_p, kick_n, cmp_en, done, fail} !== 5'b00000) begin
             $display("outputs not in their after-reset state %s", when);
             failures++;
         end
@@ -44,19 +45,19 @@ module finder_reset;
 
     initial begin
         #1 rst_n = 1'b0;
-        #2 sample("as the reset is asserted");
+        #2 sample("as the reset is asserted", 1'b0);
         repeat (3) @(negedge clk_ref);
-        sample("3 cycles into the reset");
+        sample("3 cycles into the reset", 1'b0);
         #60 rst_n = 1'b1;
-        #1 sample("just after the release");
+        #1 sample("just after the release", 1'b0);
         @(negedge clk_ref);
-        sample("1 cycle after the release");
+        sample("1 cycle after the release", 1'b1);
         @(negedge clk_ref);
-        sample("2 cycles after the release");
+        sample("2 cycles after the release", 1'b1);
         repeat (8) @(negedge clk_ref);
-        sample("10 cycles after the release");
+        sample("10 cycles after the release", 1'b1);
         repeat (990) @(negedge clk_ref);
-        sample("1000 cycles after the release");
+        sample("1000 cycles after the release", 1'b1);
 
         // DRIVE FREQUENCY
         // Drive moves only on reference edges, so the interval over PERIODS periods is within one
@@ -71,7 +72,7 @@ module finder_reset;
             end
             drive_last = drive;
         end
-        sample("at the end of the count");
+        sample("at the end of the count", 1'b1);
         drive_hz = edges > 1 ? (edges - 1) * 1.0e9 / (last_edge - first_edge) : 0.0;
         if (edges != PERIODS + 1 || drive_hz < FNOM - TOLERANCE || drive_hz > FNOM + TOLERANCE) begin
             $display("drive counted %0d rising edges", edges);

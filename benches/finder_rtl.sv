@@ -18,13 +18,15 @@ module finder_rtl;
     localparam real DELAY_MAX = 100.0;    // largest slope term, ns
     localparam real RECOVERY = 3.0;       // nominal periods of saturation after the kick
     localparam real TOLERANCE = 1.0;      // Hz
+    localparam real PHASE_TOLERANCE = 5.0; // degrees
     localparam int KICK = 4;
-    localparam int NOMINAL = 118699;
+    localparam int NOMINAL = 9263039;
     localparam int BOUND = 60000;         // reference cycles for any find to end
+    localparam int IDLE_PERIODS = 200;    // drive periods of normal operation with the gate watched
 
     logic clk_ref = 1'b0, rst_n = 1'b0, start = 1'b0, ring = 1'b0;
     logic drive, drive_en, demclk, kick_p, kick_n, cmp_en, done, fail;
-    logic [23:0] word;
+    logic [23:0] period;
 
     finder dut (.*);
 
@@ -37,6 +39,9 @@ module finder_rtl;
     real f0, offset, push, x, velocity, moved, rest, vin, vin_last, slope, delay;
     real a11, a12, a21, a22, omega_squared;
     realtime last_kick = -1.0e9;
+    real velocity_last;
+    realtime peak_time = 0.0, trough_time = 0.0;
+    int peaks = 0, troughs = 0;
     int seed = 7411;
     logic decision = 1'b0, next;
 
@@ -65,9 +70,20 @@ module finder_rtl;
     always #(STEP) begin
         rest = push * ((kick_p ? 1.0 : 0.0) - (kick_n ? 1.0 : 0.0)) / omega_squared;
         moved = x - rest;
+        velocity_last = velocity;
         x = rest + a11 * moved + a12 * velocity;
         velocity = a21 * moved + a22 * velocity;
         if (kick_p || kick_n) last_kick = $realtime;
+
+        // extrema of the ring, placed where the velocity crosses zero within the step
+        if (velocity_last > 0.0 && velocity <= 0.0) begin
+            peak_time = $realtime - STEP + STEP * velocity_last / (velocity_last - velocity);
+            peaks++;
+        end
+        if (velocity_last < 0.0 && velocity >= 0.0) begin
+            trough_time = $realtime - STEP + STEP * velocity_last / (velocity_last - velocity);
+            troughs++;
+        end
 
         vin_last = vin;
         vin = GAIN * x + offset + NOISE * $dist_normal(seed, 0, 1000) / 1000.0;
@@ -99,10 +115,23 @@ module finder_rtl;
 
     always @(posedge kick_p) kick_pulses++;
 
+    realtime demclk_rise_time;
+    int demclk_rises = 0;
+
+    always @(posedge demclk) begin
+        demclk_rise_time = $realtime;
+        demclk_rises++;
+    end
+
+    // Every flip-flop outside the drive generator and the synchronisers sits behind this gate.
+    int gated_edges = 0, edges_before;
+
+    always @(posedge dut.find_clk) gated_edges++;
+
     // FINDS
     int finds = 0, failures = 0;
     int held_before, overlap_before, kicks_before;
-    logic [23:0] word_before;
+    logic [23:0] period_before;
 
     task automatic request;
         #37;
@@ -115,27 +144,51 @@ module finder_rtl;
         held_before = held_errors;
         overlap_before = overlap_errors;
         kicks_before = kick_pulses;
-        word_before = word;
+        period_before = period;
         request();
         repeat (3) @(negedge clk_ref);
         in_find = 1'b1;
     endtask
 
+    // Phase of the first rising edge of demclk after done against the nearest peak of the ring,
+    // positive when demclk is late. Zero puts the ring in quadrature with demclk.
+    task automatic phase_at_done(output real degrees, output bit seen);
+        int rises_before = demclk_rises, peaks_before;
+        realtime rise, earlier, nearest;
+        for (int cycle = 0; cycle < 400 && demclk_rises == rises_before; cycle++)
+            @(negedge clk_ref);
+        seen = demclk_rises != rises_before;
+        rise = demclk_rise_time;
+        earlier = peak_time;
+        peaks_before = peaks;
+        for (int cycle = 0; cycle < 400 && peaks == peaks_before; cycle++)
+            @(negedge clk_ref);
+        seen = seen && peaks != peaks_before;
+        nearest = rise - earlier < peak_time - rise ? earlier : peak_time;
+        degrees = (rise - nearest) * 1.0e-9 * f0 * 360.0;
+    endtask
+
     task automatic end_find(input bit succeed);
-        real error;
-        bit ended = 1'b0, good;
+        real error, degrees;
+        bit ended = 1'b0, good, seen = 1'b1, in_phase = 1'b1;
         finds++;
         for (int cycle = 0; cycle < BOUND && !ended; cycle++) begin
             @(negedge clk_ref);
             ended = done || fail;
         end
         in_find = 1'b0;
-        error = word * FREF / 2.0 ** 24 - f0;
+        error = FREF * 65536.0 / period - f0;
         if (succeed) begin
             $display("find_%02d_error_hz = %.3f", finds, error);
             good = done === 1'b1 && fail === 1'b0 && (error < 0.0 ? -error : error) <= TOLERANCE;
+            if (ended && done === 1'b1) begin
+                phase_at_done(degrees, seen);
+                $display("find_%02d_phase_deg = %.2f", finds, degrees);
+                in_phase = seen && (degrees < 0.0 ? -degrees : degrees) <= PHASE_TOLERANCE;
+                if (!in_phase) $display("find %0d: demclk %.2f degrees off the ring's peak", finds, degrees);
+            end
         end else begin
-            good = fail === 1'b1 && done === 1'b0 && word === word_before;
+            good = fail === 1'b1 && done === 1'b0 && period === period_before;
         end
         if (!ended) $display("find %0d: no outcome within %0d reference cycles", finds, BOUND);
         if (held_errors != held_before) $display("find %0d: drive_en or demclk moved", finds);
@@ -143,10 +196,10 @@ module finder_rtl;
         if (kick_pulses - kicks_before != KICK)
             $display("find %0d: %0d kick periods", finds, kick_pulses - kicks_before);
         if (!good)
-            $display("find %0d missed: done %b, fail %b, word %0d, before %0d, f0 %.2f Hz",
-                     finds, done, fail, word, word_before, f0);
-        if (!ended || !good || held_errors != held_before || overlap_errors != overlap_before
-                || kick_pulses - kicks_before != KICK)
+            $display("find %0d missed: done %b, fail %b, period %0d, before %0d, f0 %.2f Hz",
+                     finds, done, fail, period, period_before, f0);
+        if (!ended || !good || !in_phase || held_errors != held_before
+                || overlap_errors != overlap_before || kick_pulses - kicks_before != KICK)
             failures++;
     endtask
 
@@ -158,10 +211,27 @@ module finder_rtl;
         #200000;
     endtask
 
-    // Outputs while the reset is held and just after it, as after power-up.
-    task automatic check_reset_state(input string when);
-        if ($isunknown({drive, drive_en, demclk, kick_p, kick_n, cmp_en, done, fail, word})
-                || word !== 24'(NOMINAL) || drive_en !== 1'b1 || {kick_p, kick_n, cmp_en} !== 3'b000
+    task automatic restart_at(input real frequency, input real offset_volts, input bit antiphase);
+        int extrema;
+        sensor(frequency, offset_volts, KICK_FF);
+        begin_find();
+        #2.0e6;
+        extrema = antiphase ? peaks : troughs;
+        while ((antiphase ? peaks : troughs) == extrema) @(negedge clk_ref);
+        if (done || fail) begin
+            $display("restart %s: outcome before the second start", antiphase ? "at antiphase" : "in phase");
+            failures++;
+        end
+        request();
+        end_find(1'b1);
+        #200000;
+    endtask
+
+    // Outputs while the reset is held, every one low, and after it, with drive_en high.
+    task automatic check_reset_state(input string when, input bit released);
+        if ($isunknown({drive, drive_en, demclk, kick_p, kick_n, cmp_en, done, fail, period})
+                || period !== 24'(NOMINAL) || drive_en !== released || demclk !== drive
+                || (!released && drive !== 1'b0) || {kick_p, kick_n, cmp_en} !== 3'b000
                 || {done, fail} !== 2'b00) begin
             $display("reset during a find: wrong outputs %s", when);
             failures++;
@@ -184,7 +254,7 @@ module finder_rtl;
         find(FNOM * 1.02, -20.0e-3, KICK_FF, 1'b1);
 
         // FAILED FINDS
-        // Each follows a good find that moved the word, so keeping the word differs from a reset.
+        // Each follows a good find that moved the period, so keeping it differs from a reset.
         // The sensor that does not ring leaves the comparator to the noise, then to an offset.
         find(FNOM * 1.07, 10.0e-3, KICK_FF, 1'b0);
         find(FNOM * 0.99, 25.0e-3, KICK_FF, 1'b1);
@@ -201,23 +271,24 @@ module finder_rtl;
         find(FNOM + 0.4, 30.0e-3, KICK_FF, 1'b1);
         find(FNOM * 0.995, -30.0e-3, KICK_FF, 1'b1);
 
-        // START DURING A FIND
-        // The second kick adds to the ring left by the first, which can partly cancel it, so the
-        // offset is kept under the smallest ring that can remain.
+        // START DURING THE BURST
+        // The burst runs on at its own phase, so the find still counts KICK kick periods.
         sensor(FNOM * 1.025, 10.0e-3, KICK_FF);
         begin_find();
-        #4.0e6;
-        if (done || fail) begin
-            $display("start during a find: outcome before the second start");
+        #70000;
+        if (!kick_p && !kick_n) begin
+            $display("start during the burst: burst over before the second start");
             failures++;
         end
-        in_find = 1'b0;
-        kicks_before = kick_pulses;
         request();
-        repeat (3) @(negedge clk_ref);
-        in_find = 1'b1;
         end_find(1'b1);
         #200000;
+
+        // RESTART AFTER THE BURST
+        // A second burst started at a peak of the ring would cancel it and one started at a trough
+        // would double it. Neither happens, because a restart repeats only the wait and the count.
+        restart_at(FNOM * 0.985, 20.0e-3, 1'b1);
+        restart_at(FNOM * 1.015, -20.0e-3, 1'b0);
 
         // RESET DURING A FIND
         // As for the restart, the new kick adds to the ring left by the interrupted find.
@@ -227,12 +298,12 @@ module finder_rtl;
         in_find = 1'b0;
         #43 rst_n = 1'b0;
         repeat (3) @(negedge clk_ref);
-        check_reset_state("in reset");
+        check_reset_state("in reset", 1'b0);
         rst_n = 1'b1;
         @(negedge clk_ref);
-        check_reset_state("after release");
+        check_reset_state("after release", 1'b1);
         repeat (100) @(negedge clk_ref);
-        check_reset_state("100 cycles after release");
+        check_reset_state("100 cycles after release", 1'b1);
         begin_find();
         end_find(1'b1);
         #200000;
@@ -243,6 +314,17 @@ module finder_rtl;
         // A tenth of the usual ring ends near 7 mV, where the noise can toggle the comparator
         // more than once at a crossing, so the count rests on the hold-off.
         find(FNOM * 0.985, 0.0, WEAK_FF, 1'b1);
+
+        // NORMAL OPERATION
+        // No flip-flop outside the drive generator and the synchronisers may see a clock edge.
+        edges_before = gated_edges;
+        #(IDLE_PERIODS * 1.0e9 / FNOM);
+        gated_edges = gated_edges - edges_before;
+        $display("gated_edges_idle = %0d", gated_edges);
+        if (gated_edges != 0) begin
+            $display("the sequencer's clock ran in normal operation");
+            failures++;
+        end
 
         $display("finds = %0d", finds);
         $display("failures = %0d", failures);

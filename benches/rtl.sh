@@ -3,7 +3,7 @@ set -u
 
 name=${1:-}
 case $name in
-    finder_rtl) figures="finds failures" ;;
+    finder_rtl) figures="gated_edges_idle finds failures" ;;
     finder_reset) figures="unknown_outputs drive_hz failures" ;;
     *) echo "rtl.sh: no bench named '$name'" >&2; exit 2 ;;
 esac
@@ -12,7 +12,14 @@ dir=${SIGNOFF_DIR:-build/rtl/$name}
 mkdir -p "$dir" || exit 1
 log=$dir/$name.log
 
-iverilog -g2012 -o "$dir/$name.vvp" rtl/finder.sv "benches/$name.sv" || exit 1
+# the clock gates are the kit's own cells
+if ! sh benches/cells.sh "$dir/cells"; then
+    echo "rtl.sh: no standard-cell models for Icarus" >&2
+    exit 1
+fi
+
+iverilog -g2012 -s "$name" -o "$dir/$name.vvp" rtl/finder.sv "benches/$name.sv" \
+    "$dir/cells/sg13g2_udp.v" "$dir/cells/sg13g2_stdcell.v" || exit 1
 vvp -n "$dir/$name.vvp" > "$log"
 status=$?
 cat "$log"
