@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 from measure import MeasureError, post
@@ -54,6 +55,12 @@ def chain(path, frequency):
     return gain, peak
 
 
+def kick(path):
+    """Stator separation and output levels at the end of a kick on inp, from a kick run in path."""
+    fit.run_deck(path, "kick")
+    return read_values(path / "kick.values", ["separation_v", "outp_v", "outn_v"])
+
+
 def dynamic_range(path, demod_gain):
     """Front-end gain, input noise and the range in BANDWIDTH_HZ after the demodulator, from .noise on the model."""
     fit.run_deck(path, "noise")
@@ -80,6 +87,8 @@ def dynamic_range(path, demod_gain):
 def main():
     post.options("Fit the channel model at the corner and compare it with the transistors.")
     folder, frequency, header, netlist = corner()
+    if not re.search(r"^\.subckt\s+kick\s", netlist.read_text(), re.IGNORECASE | re.MULTILINE):
+        raise MeasureError(f"{netlist} holds no kick cell; the bench's cell list must name it")
 
     # FIT
     blocks = folder / "blocks"
@@ -87,11 +96,16 @@ def main():
     level = read_values(blocks / "core.values", ["out_level_v"])["out_level_v"]
 
     # CHAIN ON BOTH LEVELS
-    transistor_gain, _ = chain(level_folder(folder, "transistors", None, header, netlist), frequency)
+    transistor_path = level_folder(folder, "transistors", None, header, netlist)
+    transistor_gain, _ = chain(transistor_path, frequency)
     model_path = level_folder(folder, "model", parameters, header, netlist)
     model_gain, _ = chain(model_path, frequency)
     if not transistor_gain > 0:
         raise MeasureError(f"the transistors demodulate {transistor_gain} V/fF")
+
+    # KICK ON BOTH LEVELS
+    transistor_kick = kick(transistor_path)
+    model_kick = kick(model_path)
 
     ranges = dynamic_range(model_path, model_gain)
     figures = {
@@ -101,6 +115,8 @@ def main():
         **ranges,
         **fit.figures(parameters, frequency),
         "core_out_mv": 1e3 * (level - VCM),
+        "kick_separation_v": model_kick["separation_v"],
+        "transistor_kick_separation_v": transistor_kick["separation_v"],
     }
     notes = fit.explain(parameters, frequency) + [
         f"core_out_mv: outp against vcm at the operating point of the fit, {1e3 * (level - VCM):.1f} mV; the model "
@@ -108,6 +124,11 @@ def main():
         f"dr_db is an estimate: full scale {ranges['full_scale_ff']:.0f} fF of C1 - C2 (1.0 V peak at the OTA "
         f"outputs at this corner's model gain) over the noise after the demodulator in {BANDWIDTH_HZ} Hz, "
         "from .noise on the model folded over the odd harmonics",
+        f"kick_separation_v: |inp - inn| after 5 us with kick_p high, the kick cell's switches on the model's "
+        f"inputs with the 2 pF stators and 1 pF of sensor at rest on each, {model_kick['separation_v']:.3f} V on the "
+        f"model and {transistor_kick['separation_v']:.3f} V (transistor_kick_separation_v) on the transistors; "
+        f"outp and outn end at {model_kick['outp_v']:.2f} and {model_kick['outn_v']:.2f} V on the model, which has "
+        f"no rails, and at {transistor_kick['outp_v']:.2f} and {transistor_kick['outn_v']:.2f} V on the transistors",
     ]
     post.report(figures, notes)
 

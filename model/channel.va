@@ -14,6 +14,7 @@ module channel(vdd, vss, iref, vcm, clk, inp, inn, outp, outn, demp, demn, bufp,
     parameter real cout = 1e-12 from (0:inf);           // F, every load on the output but CF, sets the one pole
     parameter real cin = 0 from [0:inf);                // F, input to ground
     parameter real gcm = 75e-6 from (0:inf);            // S, output common-mode conductance of the CMFB
+    parameter real imax = 1.3e-6 from (0:inf);          // A, largest differential output current, per side
 
     // input noise, differential: en^2 = white + flicker/f
     parameter real white = 4e-16 from [0:inf);          // V^2/Hz
@@ -37,7 +38,7 @@ module channel(vdd, vss, iref, vcm, clk, inp, inn, outp, outn, demp, demn, bufp,
     // bias reference
     parameter real rref = 1e6 from (0:inf);             // Ohm, gives the bench's 1 uA source a path
 
-    real vd, vo, sense, straight, crossed, ip, in;
+    real vd, vo, swing, sense, straight, crossed, ip, in;
 
     analog begin
         // INPUT NOISE
@@ -48,8 +49,10 @@ module channel(vdd, vss, iref, vcm, clk, inp, inn, outp, outn, demp, demn, bufp,
         // OTA
         vd = V(inp, inn) + V(noisy);
         vo = 0.5 * (V(outp, vss) + V(outn, vss)) - V(vcm, vss);
-        I(outp, vss) <+ 0.5 * gm * vd + gcm * vo + V(outp, vcm) / rout + cout * ddt(V(outp, vss));
-        I(outn, vss) <+ -0.5 * gm * vd + gcm * vo + V(outn, vcm) / rout + cout * ddt(V(outn, vss));
+        // The tanh limits each side to the core's branch current and leaves gm at small signal.
+        swing = imax * tanh(0.5 * gm * vd / imax);
+        I(outp, vss) <+ swing + gcm * vo + V(outp, vcm) / rout + cout * ddt(V(outp, vss));
+        I(outn, vss) <+ -swing + gcm * vo + V(outn, vcm) / rout + cout * ddt(V(outn, vss));
         I(inp, vss) <+ cin * ddt(V(inp, vss));
         I(inn, vss) <+ cin * ddt(V(inn, vss));
 

@@ -107,6 +107,19 @@ def fit_core(frequency, feedback, output, drive, current, fdrive):
     return {"rf": 1 / conductance, "cf": cf, "gm": gm, "rout": 1 / output_conductance, "cout": cout, "cin": cin}
 
 
+def fit_swing(values):
+    """Largest output current per side, the differential half of the drain currents for either sign of a large input.
+
+    values holds the current out of the core into each held output (ip, in) with inp above inn (positive) and below
+    it (negative).
+    """
+    positive = 0.5 * (values["in_positive_a"] - values["ip_positive_a"])
+    negative = 0.5 * (values["ip_negative_a"] - values["in_negative_a"])
+    if not (positive > 0 and negative > 0):
+        raise MeasureError(f"core swings {positive:.4g} A and {negative:.4g} A for a large input of either sign")
+    return {"imax": 0.5 * (positive + negative)}
+
+
 def fit_follower(frequency, gain, output, level_in, level_out):
     """Gain, level shift and output resistance of a follower with its band-limit resistor, at the lowest frequency."""
     resistance = output[0].real
@@ -164,7 +177,7 @@ def prepare(folder, header, netlist):
 
 def run_blocks(folder):
     """Block decks in folder, the demodulator at the follower's output level."""
-    for name in ("core", "follower", "otanoise"):
+    for name in ("core", "swing", "follower", "otanoise"):
         run_deck(folder, name)
     level = read_values(folder / "follower.values", ["out_level_v"])["out_level_v"]
     (folder / "level.spice").write_text(f".param level={level:.6g}\n")
@@ -187,6 +200,8 @@ def fit(folder, fdrive):
         _same(frequency, folder / "core_drive.data", ["v"])["v"],
         _same(frequency, folder / "core_input.data", ["i"])["i"],
         fdrive)
+    parameters.update(fit_swing(read_values(folder / "swing.values", ["ip_positive_a", "in_positive_a",
+                                                                       "ip_negative_a", "in_negative_a"])))
 
     levels = read_values(folder / "follower.values", ["in_level_v", "out_level_v"])
     frequency, gain = read_response(folder / "follower_gain.data", ["g"])
@@ -233,6 +248,7 @@ def figures(parameters, fdrive):
         "rout_mohm": 1e-6 * parameters["rout"],
         "cout_ff": 1e15 * parameters["cout"],
         "cin_ff": 1e15 * parameters["cin"],
+        "imax_ua": 1e6 * parameters["imax"],
         "rf_mohm": 1e-6 * parameters["rf"],
         "cf_ff": 1e15 * parameters["cf"],
         "en_white_nv": 1e9 * math.sqrt(parameters["white"]),
@@ -257,6 +273,9 @@ def explain(parameters, fdrive):
         "wiring and follower gate",
         f"GBW {1e-6 * gbw(parameters):.2f} MHz: gm over 2 pi (cout + CF), the one pole of the loaded OTA",
         f"cin {1e15 * parameters['cin']:.0f} fF: input current with the outputs held, less RF and CF, {band}",
+        f"imax {1e6 * parameters['imax']:.3f} uA: largest output current per side, half the difference of the "
+        "drain currents into outputs held at vcm with 0.5 V across the inputs, mean of both signs; the model's OTA "
+        "gives imax tanh(gm vd / 2 imax) a side",
         f"RF {1e-6 * parameters['rf']:.3f} MOhm: real part of the feedback admittance, {band}",
         f"CF {1e15 * parameters['cf']:.1f} fF: imaginary part of the feedback admittance, {band}; below the drawn "
         "90 fF because RF's body capacitance returns part of the current to ground",

@@ -16,6 +16,10 @@ CIN = 560e-15
 RF = 4.9e6
 CF = 66e-15
 
+# branch currents into held outputs with a large input, per side: differential part and common-mode offset
+IMAX = 1.3e-6
+OFFSET = 0.06e-6
+
 # follower with its band-limit resistor, low-pass per side, band limit across the crossbar inputs
 RFOLLOW = 45e3
 RLP = 74e3
@@ -37,6 +41,11 @@ def demod_input(cband=CBAND):
     return 1j * OMEGA * cband + 1 / (2 * RLP + 1 / (1j * OMEGA * CLP))
 
 
+def swing_values(imax=IMAX):
+    return (f"ip_positive_a = {-imax + OFFSET}\nin_positive_a = {imax + OFFSET}\n"
+            f"ip_negative_a = {imax + OFFSET}\nin_negative_a = {-imax + OFFSET}\n")
+
+
 def write_response(path, **columns):
     names = ["frequency"] + [f"{name}_{part}" for name in columns for part in ("re", "im")]
     rows = [" ".join(names)]
@@ -52,6 +61,8 @@ def write_records(folder):
     write_response(folder / "core_output.data", z=output)
     write_response(folder / "core_drive.data", v=drive)
     write_response(folder / "core_input.data", i=current)
+
+    (folder / "swing.values").write_text(swing_values())
 
     follower = 1 / (1 / RFOLLOW + 1j * OMEGA * 60e-15)
     write_response(folder / "follower_gain.data", g=0.999 * follower / RFOLLOW)
@@ -86,6 +97,17 @@ def test_inverted_ota_fails():
     feedback, output, drive, current = ota_records(gm=-GM)
     with pytest.raises(MeasureError, match="gm"):
         fit.fit_core(FREQUENCY, feedback, output, drive, current, FDRIVE)
+
+
+def test_swing_is_the_differential_half():
+    values = {"ip_positive_a": -1.2e-6, "in_positive_a": 1.4e-6, "ip_negative_a": 1.5e-6, "in_negative_a": -1.3e-6}
+    assert fit.fit_swing(values)["imax"] == pytest.approx(1.35e-6, rel=1e-9)
+
+
+def test_swing_of_wrong_sign_fails():
+    values = {"ip_positive_a": 1.3e-6, "in_positive_a": -1.3e-6, "ip_negative_a": 1.3e-6, "in_negative_a": -1.3e-6}
+    with pytest.raises(MeasureError, match="swings"):
+        fit.fit_swing(values)
 
 
 def test_one_pole():
@@ -137,6 +159,7 @@ def test_records_fit(tmp_path):
     values = fit.fit(tmp_path, FDRIVE)
     assert values["gm"] == pytest.approx(GM, rel=1e-4)
     assert values["rf"] == pytest.approx(RF, rel=1e-4)
+    assert values["imax"] == pytest.approx(IMAX, rel=1e-9)
     assert values["gain"] == pytest.approx(0.999, rel=1e-4)
     assert values["shift"] == pytest.approx(1.857 - 0.999 * 1.1, rel=1e-4)
     assert values["rfollow"] == pytest.approx(RFOLLOW, rel=1e-4)
@@ -150,8 +173,8 @@ def test_records_fit(tmp_path):
     assert f" gm={GM:.6g} " in card
 
 
-@pytest.mark.parametrize("record", ["core_output.data", "follower.values", "demod_output.data", "demod_input.data",
-                                    "otanoise.values"])
+@pytest.mark.parametrize("record", ["core_output.data", "swing.values", "follower.values", "demod_output.data",
+                                    "demod_input.data", "otanoise.values"])
 def test_missing_record_fails(tmp_path, record):
     write_records(tmp_path)
     (tmp_path / record).unlink()
@@ -166,6 +189,22 @@ def test_garbled_record_fails(tmp_path):
     lines[5] = lines[5].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError, match="not a number"):
+        fit.fit(tmp_path, FDRIVE)
+
+
+def test_garbled_swing_fails(tmp_path):
+    write_records(tmp_path)
+    path = tmp_path / "swing.values"
+    path.write_text(path.read_text().replace("in_negative_a = ", "in_negative_a = x"))
+    with pytest.raises(MeasureError, match="swing.values line 4.*not a number"):
+        fit.fit(tmp_path, FDRIVE)
+
+
+def test_swing_missing_a_sign_fails(tmp_path):
+    write_records(tmp_path)
+    path = tmp_path / "swing.values"
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if "negative" not in line))
+    with pytest.raises(MeasureError, match="ip_negative_a, in_negative_a missing"):
         fit.fit(tmp_path, FDRIVE)
 
 
