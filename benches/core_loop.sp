@@ -20,7 +20,9 @@ xbufp vdd 0 fbp bufp vbp buffer
 xbufn vdd 0 fbn bufn vbp buffer
 xdemod vdd 0 bufp bufn 0 demp demn demod
 
+* The common mode of the amplifier and the followers is a hint for the operating point at the cold corner.
 .nodeset v(inp)=1.1 v(inn)=1.1 v(outp)=1.1 v(outn)=1.1 v(fbp)=1.1 v(fbn)=1.1
++ v(bufp)=2 v(bufn)=2 v(xbufp.follower)=2 v(xbufn.follower)=2 v(xdemod.filterp)=2 v(xdemod.filtern)=2
 
 * PROBES
 vprobep fbp outp dc 0 ac 0
