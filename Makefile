@@ -1,30 +1,24 @@
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OSDI := build/osdi/mems.osdi build/osdi/channel.osdi
-# finder logic for the transistor bench, its window shortened to 64 edges of each kind
-FINDER_VVP := build/rtl/finder_cosim.vvp
 GDS := build/gds/core.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # CROSSINGS
 CROSSING_CONFIG := crossings/rhimex.toml
-# fast_cold, ss_bcs_hot and ff_wcs_cold were mended and are corners of signoff/rhimex.toml too
+# ss_bcs_hot and ff_wcs_cold were mended and are corners of signoff/rhimex.toml too
 CROSSING_CORNERS := slow_hot fast_cold fast_low_supply ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
 CROSSING_BENCHES := loop frontend thd startup supply chain
 # longest bench first, so that the three slots end together
 CROSSING_RUNS := $(foreach bench,supply chain thd frontend startup loop,$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(corner)/$(bench).status))
 
-.PHONY: all bench noise finder rtl test crossings crossing-runs layout render model model-sweep datasheet clean
+.PHONY: all bench noise finder finder-cases rtl test crossings crossing-runs layout render model model-sweep datasheet clean
 
-all: $(OSDI) $(FINDER_VVP)
+all: $(OSDI)
 
 build/osdi/%.osdi: model/%.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
-
-$(FINDER_VVP): rtl/finder.sv benches/finder_cosim.sv
-	mkdir -p $(dir $@)
-	iverilog -g2012 -s finder_cosim -o $@ $^
 
 # sensor model, whole channel and demodulated output
 bench: $(OSDI)
@@ -41,14 +35,19 @@ $(GDS): layout/core.tcl layout/fix_resistors.py
 	test -s $@
 	klayout -zz -r layout/fix_resistors.py -rd gds=$@
 
-# a whole find on transistors, the finder logic in Icarus through d_cosim
-finder: $(OSDI) $(FINDER_VVP)
+# a whole find on transistors, the logic and the readout in passes
+finder: $(OSDI) $(GDS)
 	signoff sim signoff/rhimex.toml finder --corner $(CORNER)
 
-# the finder's Icarus benches, whole finds and the reset
+# finds at typical near both ends of the resonance range and at 2.5 T, outside CI
+finder-cases: $(OSDI) $(GDS)
+	signoff sim benches/finder_cases.toml finder_low finder_high finder_field --corner typical --samples 0 -j 3
+
+# the finder's Icarus benches, whole finds and the reset, then the logic's cells from yosys
 rtl:
 	sh benches/rtl.sh finder_rtl
 	sh benches/rtl.sh finder_reset
+	sh benches/logic_count.sh
 
 # DRC, LVS and extraction, then the loop and front end on the extracted core
 layout: $(OSDI) $(GDS)
@@ -63,7 +62,7 @@ render: doc/core_layout.png
 doc/core_layout.png: $(GDS) layout/render.py
 	klayout -zz -r layout/render.py -rd gds=$(GDS) -rd png=$@
 
-test: $(OSDI) $(FINDER_VVP) $(GDS)
+test: $(OSDI) $(GDS)
 	python3 -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"

@@ -39,6 +39,14 @@ def read_wave(path, names=(), scale="time"):
     return wave
 
 
+def read_steps(path, names=(), scale="time"):
+    """Columns by name of an ngspice wrdata file at the simulator's own time points, which never go back."""
+    wave = _read_columns(path, names, scale)
+    if not wave[scale][0] >= 0 or not np.all(np.diff(wave[scale]) >= 0):
+        raise MeasureError(f"{path}: {scale} must run forward from zero or later")
+    return wave
+
+
 def read_sweep(path, names=(), scale="frequency"):
     """Columns by name of an ngspice wrdata file on a rising scale above zero, such as a log sweep."""
     wave = _read_columns(path, names, scale)
