@@ -220,3 +220,84 @@ plan was changed to an electrostatic kick and a count of the free ring-down's pe
      - A find lasts about 10 ms. Every finder bench takes the reference frequency from the sensor
        model's capacitance monitor in the same run.
      - finder bench (finder_search is not built yet)
+
+Review of the finder's first cut
+--------------------------------
+
+The readout with the finder was rerun from a clean clone, the find bench's waveform was read at
+typical, the kick switches, the comparator and the level shifters were read at the netlist level,
+and six more finds were run on transistors at typical. The plan's next parts were then read
+against what was built. Seven faults were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 15 25 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - Through d_cosim, Icarus cannot go back when ngspice rejects a step after the logic has
+       moved on. Three of six finds at typical that differed only in the sensor (the resonance
+       at +4.9 % and +5.5 %, and a field of 2.5 T) printed a time reversal and were void, so the
+       corners passed by the accident of their time steps.
+     - High
+     - The logic and the readout run in passes. Icarus writes the logic's schedule, the readout
+       runs on it and records the comparator's output, and the logic then counts the recorded
+       edges. The bench fails on any error in a log, and unless both logic passes switch alike
+       up to the end of the count.
+     - finder bench at the five corners; make finder-cases at typical (the resonance at -4.7 %
+       and +4.9 %, and 2.5 T); the finder bench at fast_cold in crossings/rhimex.toml
+   * - 17
+     - core_loop's operating point at the slow corner converged only by ngspice's transient
+       fallback, so core_margin_dm was taken around a point that may not have settled.
+     - Medium
+     - core_loop gives the follower and crossbar hints of the chain bench, and every operating
+       point converges by gmin stepping.
+     - core_loop at typical, slow and fast, with no fallback note
+   * - 18
+     - After done the kick's ring is at the drive frequency, and the demodulator reads it as a
+       field of about a tenth of full scale for tens of milliseconds.
+     - High
+     - At the end of the count the drive generator restarts from the ring's peak, the midpoint of
+       the last rising edge and the falling edge after it, less the synchroniser's 1.5 cycles, so
+       that demclk rises at the ring's peaks and the ring lies in quadrature with it.
+     - finder_rtl, phase of demclk against the ring at every successful find within 5 degrees;
+       the residual after done waits for finder_search
+   * - 19
+     - With vdd up and vddl absent the up-shifter's latch has both pull-downs off. At ff and 85 C
+       its output leaks up to vdd, which closes both kick switches, enables the comparator and
+       turns the drive on until the logic is powered.
+     - Medium
+     - The latch prefers its low-output state: an NMOS gated by set_b pulls the reset node down,
+       and an always-off PMOS outleaks the set pull-down so that a high state drifts back.
+     - sequencing bench at the fast corner, the six sequencing rows (at most 0.3 V)
+   * - 20
+     - The logic clocked 193 flip-flops at 4 MHz in normal operation, about 40 uA from vddl with
+       the data idle, and the routed block was larger than the analog core.
+     - High
+     - The period is the window's sum shifted, with no divider. drive and demclk come from a
+       7-bit half-period counter and a fraction stepped once each half period. Everything else
+       is behind the kit's clock gate outside a find, so 11 flip-flops and two gates see the
+       reference in normal operation.
+     - finder_rtl counts no gated clock edge in normal operation; benches/logic_count.sh; the
+       current from the routed netlist waits for the flow (finder_flow)
+   * - 21
+     - A start during a find kicked again at once. Meeting the first ring at an arbitrary phase,
+       the new burst left 3 to 177 fF, so a restart near antiphase could fail and one near phase
+       could miss 1 Hz.
+     - Medium
+     - A start during the burst lets the burst run on, and a start after it restarts only the
+       wait and the count.
+     - finder_rtl, a start during the burst and restarts at the antiphase instant and in phase
+   * - 22
+     - The channel model's OTA had no output limit. Against the kick switches it held the stators
+       0.31 V apart where the transistors hold 1.1 V, so a kick at model level would leave about
+       a quarter of the ring.
+     - Medium
+     - Each output current of the model's OTA is limited by a tanh to imax, the core's largest
+       output current, fitted from the core at the corner.
+     - model bench (model_agreement, kick_separation_v against transistor_kick_separation_v);
+       the ring at model level waits for finder_search

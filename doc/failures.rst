@@ -362,3 +362,76 @@ the slow corner failed gmin and source stepping and fell back to a transient one
 came from the transient's own operating point, which converged, so they stood. The bench now
 gives the same hints at the follower and crossbar nodes as the frontend bench, and the operating
 point converges by gmin stepping with the same figures (2.031 mV/fF at slow, 1.440 at typical).
+
+Finder logic as large as before
+-------------------------------
+
+The first cut of the gated logic kept both time stamps of the last ring pair (16 and 17 bits)
+and a 26-bit lead to the peak, and came to 182 flip-flops and 19,600 um2 in the yosys count, no
+smaller than the 193 flip-flops of the first finder. The pair is now kept as an age in half
+cycles, taken from the hold-off counter widened to 8 bits, and the lead has 8 fractional bits.
+The count is 166 flip-flops and 17,600 um2, with the same finds and phases in finder_rtl. Only
+11 of the flip-flops and the two clock gates see the 4 MHz reference in normal operation.
+
+The logic bench's first count of gated clock edges in normal operation read 978,433, because the
+count's start was an initialised variable in an unnamed block, and that initialisation runs at
+time zero. It is now assigned where the stretch of normal operation starts, and reads 0. Icarus
+also refused a conditional expression assigned to the sequencer's enum state ("requires an
+explicit cast"), which is now written as if and else.
+
+Find bench in passes
+--------------------
+
+The first run of the bench in passes refused its own record, because it compared the two logic
+passes up to done, and cmp_en falls at the end of the count, a few cycles before done, only in
+the pass that saw the ring. The readout ran on the first pass's schedule, which is valid up to
+the end of the count, so the passes are now compared up to the fall of cmp_en.
+
+Channel model without an output limit
+-------------------------------------
+
+The channel model's OTA gave 0.5 gm vd a side without bound. Against the 30 kOhm kick switches
+it held the stators 0.30 V apart, where the transistors hold 1.08 V, so a kick at model level
+would leave about a third of the ring. Each side is now limited by a tanh to imax, which is
+fitted from the core at the corner with 0.5 V across its inputs and its drains held at vcm.
+
+imax comes out at 1.32 uA a side at typical, below the 2.25 uA that the drawn branch currents
+suggest. On the side whose input device is off, the PMOS cascode's gate holds the folding node
+near 3.0 V, which leaves the folding source about 0.26 V and takes it out of saturation. imax is
+therefore measured and not derived from the bias.
+
+The model's outputs have no rails. During a kick they end near +7 and -5 V, where the transistors
+end at 3.2 and 0.0 V, and the extra swing returns about 1 uA through RF into the stators. The
+model holds the stators 1.02 V apart against 1.08 V on the transistors, about 6 % less.
+
+Level shifters without vddl
+---------------------------
+
+With vddl absent both pull-downs of the up-shifter's latch are off. Alone, with vdd at 3.6 V and
+vddl at 0 for 20 ms, the first latch's output reached 3.6 V within about 1 ms at ff, fs and sf
+and 85 C, and 2.98 V at ss and 85 C. At tt and 27 C and at -40 C it sat with both nodes
+near mid-rail, and the output inverter drew 23 to 68 uA from vdd. On the readout at the fast
+corner the supply-sequencing bench read 3.6 V on the kick switch gates, the comparator enable,
+clk, drive_out and drive_en_out.
+
+An NMOS from the latch's reset node to vss, gated by set_b, was added first, so that the latch
+regenerates towards a low output once set_b is high. A DC sweep of vdd with vddl absent still
+stayed at a high output at every corner, because in that state the off set pull-down's leakage
+holds set_b low and the new device's gate at 0. An always-off PMOS from vdd to set_b, whose
+leakage is twice the set pull-down's at fs and 85 C, now lets set_b drift up from the high
+state, and the NMOS completes the flip. Neither device carries more than leakage once the latch
+has settled (0.35 nA at ff and 85 C), and the clock edges moved by under 1.5 ns.
+
+A first version of the bench ramped vdd from zero. Below the thresholds of the hv devices every
+node follows the ramping supply through its capacitances, to 0.2 to 0.36 V, and no gate can turn
+on at that supply. The bench now starts with vdd up, as the case describes, and takes every
+maximum over the whole run.
+
+Operating point of core_loop at the slow corner
+-----------------------------------------------
+
+core_loop's operating point at the slow corner failed gmin and source stepping and fell back to
+a transient one, in the first op and in two of the four AC runs. The same follower and crossbar
+hints as the chain bench let every op converge by gmin stepping. The slow margin moved from
+95.45 to 95.53 degrees, which suggests that the fallback point was slightly unsettled. Typical
+and fast did not change.

@@ -179,11 +179,14 @@ KICK, WAIT, SLOW = 4, 8, 1.06
 def compile_logic(folder, window):
     """The finder and its pass wrapper in Icarus, with the kit's clock-gate cell."""
     cells = folder / "cells"
-    subprocess.run(["sh", "benches/cells.sh", str(cells)], cwd=ROOT, check=True)
-    sources = [str(ROOT / name) for name in LOGIC] + sorted(str(path) for path in cells.glob("*.v"))
     program = folder / "finder.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "finder_passes", f"-Pfinder_passes.M={window}", "-o", str(program),
-                    *sources], check=True)
+    try:
+        subprocess.run(["sh", "benches/cells.sh", str(cells)], cwd=ROOT, check=True)
+        sources = [str(ROOT / name) for name in LOGIC] + sorted(str(path) for path in cells.glob("*.v"))
+        subprocess.run(["iverilog", "-g2012", "-s", "finder_passes", f"-Pfinder_passes.M={window}", "-o",
+                        str(program), *sources], check=True)
+    except subprocess.CalledProcessError as error:
+        raise MeasureError(f"the logic did not compile: {error}") from None
     return program
 
 

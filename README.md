@@ -12,7 +12,7 @@ C1 - C2.
 The drive frequency must sit on the sensor's resonance, which is not known to better than a few
 percent before it is measured. At start-up and on request, a resonance finder kicks the sensor
 through the stators, counts the period of its free ring-down against a 4 MHz reference in 1.2 V
-logic, and sets the drive's NCO to it.
+logic, and sets the drive generator to it.
 
 ```
  stator 1 ──┬───────────[ RF ∥ CF ]──────────────┐
@@ -27,9 +27,9 @@ logic, and sets the drive's NCO to it.
 
 ```
  clk_ref (4 MHz) ─┐    ┌────────────────────── finder logic (SystemVerilog, 1.2 V) ─────────────────────┐
- rst_n, start ────┼───▶│ sequencer: hold drive and demclk, kick, wait, count, set the NCO, done / fail  │
+ rst_n, start ────┼───▶│ sequencer: hold drive and demclk, kick, wait, count, set the period, done/fail │
                   │    │ period estimator over M rising and M falling edges                            │
-                  │    │ NCO: 24-bit phase accumulator ── drive, drive_en, demclk                      │
+                  │    │ drive generator: half-period counter and fraction ── drive, drive_en, demclk  │
                   │    └───────┬───────────────┬────────────────┬──────────────────────▲───────────────┘
                   │        level up        level up          level up              level down
                   │      drive, drive_en     demclk       kick_p, kick_n, cmp_en      ring
@@ -44,9 +44,16 @@ times that zero.
 
 ## Modes
 
-In normal operation the NCO runs at its word, drive_en is high, the sensor's Lorentz drive and
-the demodulator clock (demclk) follow the NCO, the kick switches are open and the comparator is
-off. After reset the word is the nominal one, 118699, which is 28300.05 Hz from 4 MHz.
+In normal operation the drive generator runs at the period held in the logic, drive_en is high,
+the sensor's Lorentz drive and the demodulator clock (demclk) follow it, the kick switches are
+open and the comparator is off. Only the generator's counter, its output flip-flop and the start
+synchroniser see the 4 MHz reference, and everything else in the logic is clock-gated. While the
+reset is asserted every logic output is low, so the drive is off. drive_en rises at the first
+reference edge after the release, and the generator starts at the nominal period, 28.3 kHz.
+
+The generator counts half periods of the reference. Each half period lasts the integer part of
+half the period or one cycle more, as the carry of a fraction accumulator stepped once each half
+period decides, so the mean period is the one held to 16 fractional bits of a reference cycle.
 
 A rising edge on start begins a find:
 1. drive_en falls and drive and demclk are held low, so only the sensor moves the followers.
@@ -56,14 +63,20 @@ A rising edge on start begins a find:
    recover.
 4. The logic counts reference cycles over M rising and M falling edges of the comparator
    output (M = 256), ignoring any edge within a quarter of a nominal period of the last.
-5. The period comes from the difference of the sums of the edge times in the second and first
-   halves of the window, for rising and falling edges together, so a DC offset at the
-   comparator cancels. A shift-subtract divider turns it into the word.
-6. A word within 28.3 kHz +/- 5 % is loaded and done rises. Otherwise, or when fewer than M
-   edges of each kind arrive within M + M/4 nominal periods, the previous word is kept and
-   fail rises. The drive and demclk resume either way.
+5. The window's sum is the difference of the sums of the edge times in its second and first
+   halves, for rising and falling edges together, so a DC offset at the comparator cancels. It
+   equals the period times M^2/2, so the period is the sum shifted right, with no divider.
+6. A period within 28.3 kHz +/- 5 % is loaded. The generator then restarts from the ring's
+   peak, the midpoint of the last rising edge and the falling edge after it, less the 1.5
+   reference cycles that an edge takes through the synchroniser on average. demclk rises at
+   the ring's peaks, so the ring lies in quadrature with demclk and demodulates to little. done
+   rises with drive_en.
+7. A period out of range, or fewer than M edges of each kind within M + M/4 nominal periods,
+   keeps the previous period and raises fail. drive and demclk resume at the previous period.
 
-A find with the product window takes about 9 ms, and a start during a find restarts it.
+A start during the kick burst lets the burst run on. A start after it restarts only the wait and
+the count, with no second kick, so that a new burst never meets the first ring at an arbitrary
+phase. A find with the product window takes about 9 ms.
 
 ## Results
 
@@ -223,8 +236,22 @@ logic and the 3.3 V blocks.
 | ring | output | vddl | comparator output |
 | drive_out, drive_en_out | output | vdd | Lorentz drive control for the sensor's driver |
 
-The finder logic runs on vddl from the kit's standard cells. Its word output is the NCO's
-frequency word, for read-back.
+The finder logic runs on vddl from the kit's standard cells.
+
+| Finder pin | Direction | Function |
+|---|---|---|
+| clk_ref | input | 4 MHz reference |
+| rst_n | input | asynchronous reset, active low |
+| start | input | a rising edge begins a find, synchronised to clk_ref |
+| ring | input | comparator output, high while bufp is above bufn, synchronised to clk_ref |
+| drive, demclk | output | the drive generator's square wave, low during a find and in reset |
+| drive_en | output | high in normal operation, low during a find and in reset |
+| kick_p, kick_n, cmp_en | output | kick switch gates and comparator enable |
+| done, fail | output | outcome of the last find, cleared by the next start |
+| period[23:0] | output | the drive period in reference cycles, unsigned, 8 integer and 16 fractional bits, for read-back |
+
+The drive frequency is 4 MHz x 65536 / period. After reset period is 9263039 (28300.0004 Hz),
+and a find loads only a period from 8821942 to 9750567 (29715 to 26885 Hz).
 
 The core keeps the OTA drains (outp, outn) apart from the feedback net (fbp, fbn) so that the
 loop bench can cut both loops at the core. The channel joins them. The demodulator crosses its
@@ -253,31 +280,53 @@ is low. It has no hysteresis, because hysteresis moves rising and falling edges 
 would not cancel.
 
 The level shifter up is an input inverter on vddl, a cross-coupled PMOS pair on vdd whose NMOS
-pull-downs win by 9.5 to 21 times at vddl = 1.08 V, and an output inverter. The level shifter
-down is two inverters on vddl. Neither draws static current.
+pull-downs win by 9.5 to 21 times at vddl = 1.08 V, and an output inverter. With vddl absent
+both pull-downs are off and leakage alone decides the latch, so the latch prefers its low
+output. An NMOS gated by set_b pulls the reset node down while set_b is high, and an always-off
+PMOS from vdd to set_b leaks about twice as much as the set pull-down at fs and 85 C, so a high
+output drifts back to low. The level shifter down is two inverters on vddl, so its output is low
+while vddl is absent. Neither draws more than leakage once settled (0.35 nA at ff and 85 C).
 
 ### Finder benches
 
 | Bench | What runs | Figures |
 |---|---|---|
-| finder | the readout on transistors, the sensor model at zero field with its resonance 1.5 % above nominal, the finder logic in Icarus through d_cosim with M = 64 | error_hz (the word's frequency less the sensor's ring frequency from its capacitance monitor in the same run), ring_ff at the start of the count, recovery_us after the kick, comparator_ua, edges counted, find_ms |
-| finder_rtl | Icarus, the logic around a behavioural sensor, front end and comparator, 23 finds with M = 256 | failures, finds, each find's error in Hz |
+| finder | the readout on transistors and the finder logic in Icarus in passes, the sensor model at zero field with its resonance 1.5 % above nominal, M = 64 | error_hz (the frequency of the loaded period less the sensor's ring frequency from its capacitance monitor in the same run), period_hz, ring_hz, ring_ff at the start of the count, recovery_us after the kick, comparator_ua, edges counted, find_ms |
+| finder_rtl | Icarus, the logic around a behavioural sensor, front end and comparator, 25 finds with M = 256 | failures, finds, each find's error in Hz and phase at done in degrees, gated_edges_idle |
 | finder_reset | Icarus, the logic alone through reset | unknown_outputs, drive_hz, failures |
+| sequencing | the readout on transistors with vdd up, vddl at 0 for 20 ms and then ramped, every logic input at its reset value (low) | the highest voltage over the run on the kick switch gates, the comparator enable, clk, drive_out and drive_en_out |
+
+The transistor bench runs the logic and the readout in passes, because ngspice rejects and
+retries time steps and Icarus cannot go back once the logic has moved on. A co-simulated find
+through d_cosim was void in three of six finds at typical that differed only in the sensor. The
+passes are each deterministic:
+1. The logic runs in Icarus with the ring held low and writes its schedule, every change of
+   drive, drive_en, demclk, kick_p, kick_n and cmp_en with its time.
+2. The readout runs on that schedule, each output driven with 5 ns edges through 1 kOhm, up to
+   the end of a window of M edges of each kind for a ring 6 % below nominal, and its comparator
+   output (ring) is written at the simulator's own time points.
+3. The logic runs again on the recorded ring edges, each 1 ns late for the input cell, to its
+   period and done.
+
+The bench fails unless both logic passes switch alike up to the end of the count, on which the
+readout's run rests, and on any error in any of the three logs. measure/finder.py runs the passes
+and takes the figures, and benches/finder_passes.sv wraps the logic for Icarus.
 
 The behavioural model of finder_rtl is a Q = 1000 resonator stepped every 100 ns by its exact
 transition matrix, a front end of 2.6 mV/fF, a comparator offset of up to +/-30 mV, 0.3 mV rms
-of seeded noise and a delay that grows as the ring decays. Its 23 finds cover resonances across
+of seeded noise and a delay that grows as the ring decays. Its 25 finds cover resonances across
 +/-5 % with both ends, offsets of both signs, a sensor that does not ring, resonances 7 % off
-(which must fail and keep the word), a start during a find, a reset during a find and a weak
-ring that exercises the quarter-period hold-off. A find fails its check unless its error is
-within +/-1 Hz, or it raises fail where it must.
+(which must fail and keep the period), a start during the burst, restarts after the burst at
+the ring's antiphase instant and in phase, a reset during a find and a weak ring that exercises
+the quarter-period hold-off. A find fails its check unless its error is within +/-1 Hz and
+demclk's edges lie within 5 degrees of the model ring's extrema after done, or it raises fail
+where it must. The bench also counts the clock edges behind the find's clock gate over 200
+drive periods of normal operation, which must be none.
 
-In the transistor bench the 4 MHz reference runs inside Icarus, in a bench wrapper around the
-logic (benches/finder_cosim.sv), because an analog source cut the time step at each of its
-edges and would have made one find take hours. The bridges around the logic stand for its input
-and output cells: 1 ns into the logic, 5 ns edges out of it. doc/failures.rst gives the cases met
-on the way, among them the "time reversal" errors of Icarus when ngspice rejects a step after
-the logic has moved on.
+benches/logic_count.sh maps the logic on the typical library with yosys and prints its cells,
+area and flip-flops, those on the reference and those behind a clock gate. `make rtl` runs it
+after the two Icarus benches. It is a count from synthesis, not from the kit's flow, and it
+judges nothing.
 
 ## Channel model
 
@@ -286,7 +335,8 @@ the ports of the `channel` subcircuit, with the follower outputs bufp and bufn a
 - The OTA is a transconductance gm with an output resistance and one output pole, in the same
   fully differential feedback with RF and CF as the transistors, so the stators and the core's
   input capacitance set the feedback factor as they do there. An ideal CMFB holds the output
-  common mode at vcm.
+  common mode at vcm. Each side's output current is imax tanh(gm vd / (2 imax)), so the OTA
+  saturates at the core's largest output current during a kick and keeps gm at small signal.
 - The OTA input noise is a white and a flicker source, and RF carries its thermal noise.
 - Each follower is a gain and a level shift behind its output resistance. The band-limit
   capacitor lies across the two follower outputs, as in the demodulator.
@@ -294,7 +344,7 @@ the ports of the `channel` subcircuit, with the follower outputs bufp and bufn a
   which is 1 ns of the 20 ns clock edge. Each low-pass resistor carries its thermal noise, and
   its current is drawn from the follower that the smooth crossbar connects.
 
-model/fit.py runs four short decks (model/decks/) on the blocks at the corner, through the
+model/fit.py runs five short decks (model/decks/) on the blocks at the corner, through the
 header and netlists that signoff gives the model bench, and fits every parameter:
 
 | Parameter | Block run | Fit |
@@ -303,6 +353,7 @@ header and netlists that signoff gives the model bench, and fits every parameter
 | gm, rout | core, inputs driven, then an output current | output current per volt at 10 Hz, output admittance at 10 Hz less RF |
 | cout (and so the GBW) | core with its follower load | output admittance less RF and CF from fdrive/3 to 3 fdrive |
 | cin | core, inputs driven, outputs held | input current less RF and CF |
+| imax | core, 0.5 V across the inputs each way, drains and CMFB sense held at vcm | half the difference of the drain currents, averaged over both signs |
 | white and flicker input noise | core as a unity-gain follower | .noise at fdrive and a decade below |
 | follower gain, shift, rout | buffer, unloaded | .op and .ac at 10 Hz, rout from the real part of the output impedance |
 | low-pass resistor and capacitor | demodulator, crossbar held | one pole fitted to the output impedance |
@@ -319,6 +370,13 @@ the sensor at rest and folds the crossbar-input noise over the odd harmonics as 
 bench does. dr_db is the full scale, a carrier of 1.0 V peak at the OTA outputs at the corner's
 model gain (383 fF of C1 - C2 at typical), over that noise in a 10 Hz bandwidth. It is an
 estimate.
+
+The bench also puts the kick cell's switches on the inputs of both levels, with the 2 pF stators
+and the sensor at rest, holds kick_p high for 5 us and prints the stator separation,
+kick_separation_v on the model and transistor_kick_separation_v on the transistors. The model's
+outputs have no rails, so during a kick they swing further than the core's and return about 1 uA
+through RF into the stators, which leaves the model's separation about 6 % under the
+transistors'.
 
 At typical the CI run above gives a demodulated output of 1.443 mV/fF on the model against
 1.440 on the transistors (+0.22 %), 157.6 zF/rtHz of model input noise against 157.8 on the
@@ -417,36 +475,40 @@ samples, is printed there but not judged.
 The first run met every row but three cases. The thd bench at fast_cold and one supply sample at
 ff_wcs_cold stopped on a time step at a clock edge, which gear integration with reltol=1e-4 for
 every bench mended. The estimate after the demodulator read 265 zF/rtHz at ss_bcs_hot, which the
-band limit before the crossbar mended. These three cases are now corners of
-signoff/rhimex.toml. In the last `make crossings` run, on the extracted core, every binding and
-own row is met at every case. The stretch row noise_typical is shown missed at the hot cases,
-because `--corner` also applies this typical-only row there.
+band limit before the crossbar mended. ss_bcs_hot and ff_wcs_cold are corners of
+signoff/rhimex.toml. fast_cold was one too, until the finder bench made the configuration's
+runs too long for CI. No row is worst there (in the last CI run that held it, every one of its
+figures lay inside those of the other corners), so it is now a corner of crossings/rhimex.toml
+alone, where `make crossings` still runs it. In the last `make crossings` run, on the extracted
+core, every binding and own row is met at every case. The stretch row noise_typical is shown
+missed at the hot cases, because `--corner` also applies this typical-only row there.
 
 That run predates the mirrored core, the band limit across the followers and the finder, and
-doc/crossings.rst has not been regenerated since. The kick switches, the comparator and the
-level shifters were run at fast_cold, ss_bcs_hot and ff_wcs_cold while they were designed, and
-the finder bench runs at all six corners of the project's configuration, but `make crossings`
-does not cover them yet. signoff/pending keeps this open.
+doc/crossings.rst has not been regenerated since. The kick switches, the comparator, the level
+shifters and the finder bench run at ss_bcs_hot and ff_wcs_cold in the configuration, and at
+fast_cold only in design runs, but `make crossings` does not cover the finder or sequencing
+benches yet. signoff/pending keeps this open.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | compiles the sensor and channel models into build/osdi/ and the finder logic for the transistor bench into build/rtl/ |
+| `make` | compiles the sensor and channel models into build/osdi/ |
 | `make bench CORNER=slow` | chain bench: sensor model, whole channel, demodulated output per fF |
 | `make noise CORNER=fast` | front-end bench: .noise converted to zF/rtHz at 28.3 kHz |
 | `make layout` | draws the core, then DRC, LVS and extraction (`signoff run signoff/core.toml`), prints its area and wiring capacitance, and reruns the loop and front-end benches at typical |
 | `make render` | renders doc/core_layout.png from the built GDS |
-| `make finder CORNER=typical` | a whole find on the readout's transistors with the finder logic in Icarus (M = 64) |
-| `make rtl` | the finder's Icarus benches, whole finds around the behavioural model and the reset test |
+| `make finder CORNER=typical` | a whole find on the readout's transistors, the finder logic in Icarus in passes (M = 64) |
+| `make finder-cases` | finds on transistors at typical with the resonance 4.7 % below and 4.9 % above nominal, and with the sensor on its orbit at 2.5 T (benches/finder_cases.toml, outside CI) |
+| `make rtl` | the finder's Icarus benches, whole finds around the behavioural model and the reset test, then the logic's cells and flip-flops from yosys |
 | `make test` | builds the core's GDS, runs the measurement tests, then `signoff run` on each configuration in signoff/, then the open items |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and corner ranges (crossings/rhimex.toml, outside CI), then doc/crossings.rst |
 | `make model CORNER=slow` | fits the channel model at the corner, runs the chain on the transistors and on the model, and prints the fitted parameters with the agreement |
 | `make model-sweep CORNER=typical` | demodulated output from 1 fF of C1 - C2 to full scale on the model, with three transistor points (model/sweep.toml, outside CI), into build/model/CORNER/sweep.csv |
 | `make datasheet` | the model sweep, both sign-off configurations afresh, the curve benches of datasheet/rhimex.toml and the model at typical, slow and fast, then doc/datasheet.rst and its plots |
 
-The project needs ngspice 45 with its Icarus co-simulation library (ivlng), Icarus Verilog 13,
-OpenVAF, Magic, Netgen, KLayout, the IHP SG13G2 PDK under $PDK_ROOT,
+The project needs ngspice 45, Icarus Verilog 13, OpenVAF, Magic, Netgen, KLayout, Yosys with
+read_slang (for `make rtl` only), the IHP SG13G2 PDK under $PDK_ROOT,
 Python 3 with numpy, scipy, matplotlib and pytest (`python3 -m pip install numpy scipy matplotlib pytest`),
 and `signoff`, the sign-off tool of the machine image. The last line of
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
