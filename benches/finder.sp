@@ -31,7 +31,7 @@ xreadout vdd vddl 0 iref vcm inp inn outp outn demp demn drive drive_en demclk k
 .nodeset v(inp)=1.1 v(inn)=1.1 v(outp)=1.1 v(outn)=1.1
 
 .control
-save v(cmon) v(outp) v(outn) v(ring) v(kick_p) v(kick_n) v(cmp_en) i(vdd)
+save v(cmon) v(outp) v(outn) v(ring) i(vdd)
 let sample = period / 256
 let ceiling = period / 512
 set sample = "$&sample"
@@ -51,11 +51,8 @@ wrdata ring.wave ring
 let cmon = v(cmon)
 let outp = v(outp)
 let outn = v(outn)
-let kickp = v(kick_p)
-let kickn = v(kick_n)
-let cmpen = v(cmp_en)
 let idd = -1e6 * i(vdd)
-linearize cmon outp outn kickp kickn cmpen idd
-wrdata finder.wave cmon outp outn kickp kickn cmpen idd
+linearize cmon outp outn idd
+wrdata finder.wave cmon outp outn idd
 .endc
 .end

@@ -15,7 +15,7 @@ HOLDOFF = 0.25              # of a nominal period, edges closer than this to the
 SWING = 0.5                 # V, each amplifier output about its common mode in linear operation
 COMMON_MODE = 0.02          # V, output common mode about its value during the count
 
-COLUMNS = ["cmon", "outp", "outn", "kickp", "kickn", "cmpen", "idd"]
+COLUMNS = ["cmon", "outp", "outn", "idd"]
 SCHEDULE = ["drive", "drive_en", "demclk", "kick_p", "kick_n", "cmp_en", "done", "fail"]
 
 

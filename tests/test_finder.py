@@ -49,8 +49,7 @@ def find_record(ring_hz=RING, fail=False, dones=1):
     outp = np.where((time >= 250e-6) & (time < 300e-6), 1.6, outp) + 1e-3 * cmon
     outn = 2.2 - outp
     idd = 19.0 + np.where((time > 250e-6) & (time < count_end), 3.5, 0.0)
-    wave = dict(time=time, cmon=cmon, outp=outp, outn=outn, kickp=logic(kick), kickn=logic(kick),
-                cmpen=logic((time > 250e-6) & (time < count_end)), idd=idd)
+    wave = dict(time=time, cmon=cmon, outp=outp, outn=outn, idd=idd)
 
     changes = [(110e-6, "kick_p", 1), (248e-6, "kick_p", 0), (112e-6, "kick_n", 1), (250e-6, "kick_n", 0),
                (250e-6, "cmp_en", 1), (count_end, "cmp_en", 0)]
