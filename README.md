@@ -80,45 +80,45 @@ phase. A find with the product window takes about 9 ms.
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of the commit that ended the
-finder bench shortly after done (aa68546), with an empty HOME. It ran the measurement tests and
-`signoff run` on both configurations in 28 min 36 s on 8 cores. signoff/core.toml ended SIGNOFF
-PASS and signoff/rhimex.toml SIGNOFF OPEN, every failure standing in signoff/pending. The core
-(OTA, CMFB, RF and CF) is simulated from its extracted layout (wiring capacitance only), and
-every other block from its schematic netlist with junction areas, so signoff words these rows
-"met on the schematic". The finder logic runs as RTL in Icarus. The channel model's rows compare
-the model with these netlists. Later commits gave the chain bench operating-point hints, added a
-comment to the finder deck and changed only documents. The chain bench was rerun at all six
-corners after them and gave the same figures.
+All figures below come from one run of `.ci/run` on a clean clone of the commit that recorded the
+finder's review cases (4f22251), with an empty HOME. It ran the measurement tests and `signoff
+run` on both configurations in 19 min 15 s on 8 cores. signoff/core.toml ended SIGNOFF PASS and
+signoff/rhimex.toml SIGNOFF OPEN, every failure standing in signoff/pending. The core (OTA,
+CMFB, RF and CF) is simulated from its extracted layout (wiring capacitance only), and every
+other block from its schematic netlist with junction areas, so signoff words these rows "met on
+the schematic". The finder logic runs as RTL in Icarus. The channel model's rows compare the
+model with these netlists. One later commit dropped three unused columns from the find bench's
+record, and the find bench was rerun at typical after it with the same figures. The other later
+commits changed only documents.
 
 The configuration holds the three corners of the specification, typical (tt, 3.3 V, 27 C,
 vddl 1.2 V), slow (ss, wcs resistors and capacitors, 3.0 V, -40 C, vddl 1.08 V) and fast (ff,
-bcs, 3.6 V, 85 C, vddl 1.32 V), and three crossings of its ranges that failed once and were
-mended: fast_cold (ff, bcs, 3.6 V, -40 C), ss_bcs_hot (ss devices, bcs passives, 3.0 V, 85 C) and
-ff_wcs_cold (ff devices, wcs passives, 3.6 V, -40 C).
+bcs, 3.6 V, 85 C, vddl 1.32 V), and two crossings of its ranges that failed once and were
+mended: ss_bcs_hot (ss devices, bcs passives, 3.0 V, 85 C) and ff_wcs_cold (ff devices, wcs
+passives, 3.6 V, -40 C).
 
-| Row | Limit | Typical | Slow | Fast | fast_cold | ss_bcs_hot | ff_wcs_cold |
-|---|---|---|---|---|---|---|---|
-| noise (zF/rtHz at 28.3 kHz) | at most 250 | 157.8 | 115.6 | 212.5 | 147.9 | 213.0 | 115.3 |
-| noise_typical, stretch | at most 160 | 157.8 | | | | | |
-| gain (mV/fF) | 1.6 to 4.0 | 2.60 | 3.78 | 1.70 | 2.27 | 1.70 | 3.78 |
-| thd (dBc at 1.0 V peak) | at most -55 | -64.7 | -66.2 | -64.7 | -66.3 | -64.4 | -66.6 |
-| phase_margin_dm (deg) | at least 55 | 91.9 | 95.5 | 74.0 | 92.2 | 72.8 | 95.2 |
-| phase_margin_cm (deg) | at least 55 | 74.7 | 81.4 | 67.0 | 72.1 | 67.8 | 80.9 |
-| offset, 3 sigma of 30 samples (mV) | within 30 | 5.9 | | | | | |
-| psrr, worst of 30 samples, stretch (dB) | at least 60 | 74.6 | | | | | |
-| supply_current, readout with the finder idle (uA) | at most 40 | 18.9 | | | | | |
-| supply_budget, stretch (uA) | at most 20 | 18.9 | | | | | |
-| channel_typical (mV/fF) | 0.8 to 2.6 | 1.44 | | | | | |
-| channel (mV/fF) | 0.8 to 2.6 | 1.44 | 2.03 | 0.96 | 1.33 | 0.95 | 2.08 |
-| startup (us from the start of the ramp) | at most 200 | 9.7 | 9.8 | 10.3 | 9.7 | 10.2 | 9.8 |
-| model_agreement (%) | within 5 | +0.22 | | | | | |
-| dynamic_range, recorded, estimate (dB) | none | 116.6 | | | | | |
-| finder_typical (Hz) | within 2 | +0.09 | | | | | |
-| finder (Hz) | within 2 | +0.09 | +0.05 | +0.16 | -0.06 | +0.01 | +0.16 |
-| finder_rtl, failed checks | 0 | 0 | | | | | |
-| finder_reset, unknown outputs | 0 | 0 | | | | | |
-| finder_slack_slow, finder_slack_fast, finder_route | | not built | | | | | |
+| Row | Limit | Typical | Slow | Fast | ss_bcs_hot | ff_wcs_cold |
+|---|---|---|---|---|---|---|
+| noise (zF/rtHz at 28.3 kHz) | at most 250 | 157.8 | 115.6 | 212.5 | 213.0 | 115.3 |
+| noise_typical, stretch | at most 160 | 157.8 | | | | |
+| gain (mV/fF) | 1.6 to 4.0 | 2.60 | 3.78 | 1.70 | 1.70 | 3.78 |
+| thd (dBc at 1.0 V peak) | at most -55 | -64.7 | -66.2 | -64.7 | -64.4 | -66.6 |
+| phase_margin_dm (deg) | at least 55 | 91.9 | 95.5 | 74.0 | 72.8 | 95.2 |
+| phase_margin_cm (deg) | at least 55 | 74.7 | 81.4 | 67.0 | 67.8 | 80.9 |
+| offset, 3 sigma of 30 samples (mV) | within 30 | 5.9 | | | | |
+| psrr, worst of 30 samples, stretch (dB) | at least 60 | 74.6 | | | | |
+| supply_current, readout with the finder idle (uA) | at most 40 | 18.9 | | | | |
+| supply_budget, stretch (uA) | at most 20 | 18.9 | | | | |
+| channel_typical (mV/fF) | 0.8 to 2.6 | 1.44 | | | | |
+| channel (mV/fF) | 0.8 to 2.6 | 1.44 | 2.03 | 0.96 | 0.95 | 2.08 |
+| startup (us from the start of the ramp) | at most 200 | 9.7 | 9.8 | 10.3 | 10.2 | 9.8 |
+| model_agreement (%) | within 5 | +0.22 | | | | |
+| dynamic_range, recorded, estimate (dB) | none | 116.6 | | | | |
+| finder_typical (Hz) | within 2 | -0.05 | | | | |
+| finder (Hz) | within 2 | -0.05 | +0.17 | +0.01 | -0.04 | +0.06 |
+| finder_rtl, failed checks | 0 | 0 | | | | |
+| finder_reset, unknown outputs | 0 | 0 | | | | |
+| finder_slack_slow, finder_slack_fast, finder_route | | not built | | | | |
 
 The project's own configuration adds these rows:
 
@@ -134,32 +134,39 @@ The project's own configuration adds these rows:
 | startup_level_p and startup_level_n, output against vcm after start-up (mV) | within 100 | -79.4 | ff_wcs_cold | met |
 | sensor_orbit, change of the C1 - C2 amplitude over the chain run (%) | at most 1 | 0.17 | ss_bcs_hot | met |
 | finder_reset_drive, failed checks after reset | 0 | 0 | | met |
+| sequencing_kick_p, _kick_n, _enable, _clk, _drive and _drive_en, highest voltage with vddl absent and then ramped (V) | at most 0.3 | 1.1e-7 | fast | met |
 
 We also keep the gain 5 % inside its limits (1.68 to 3.8 mV/fF), which every corner meets with
 1.70 to 3.78. All four planted faults of this configuration are caught in the same run, and the
-layout fault of signoff/core.toml in its own run.
+layout fault of signoff/core.toml in its own run. The finder_rising_only fault made 17 of
+finder_rtl's checks fail. core_loop's operating point converged at every corner with no
+transient fallback, and its margin (core_margin_dm) is 91.9, 95.5 and 74.0 deg at typical, slow
+and fast.
 
 Figures printed by the same run that no row judges:
 
-| Figure | Typical | Slow | Fast | fast_cold | ss_bcs_hot | ff_wcs_cold |
-|---|---|---|---|---|---|---|
-| OTA input noise, en_nv (nV/rtHz) | 24.7 | 20.1 | 28.5 | 18.8 | 30.2 | 18.8 |
-| Noise fold over the odd harmonics, noise_fold | 1.083 | 1.072 | 1.090 | 1.090 | 1.091 | 1.071 |
-| Odd harmonics that hold 99 % of the folded noise | 11 | 9 | 15 | 13 | 15 | 9 |
-| Demodulated gain, demod_gain_mv_per_ff (mV/fF) | 1.44 | 2.04 | 0.96 | 1.31 | 0.96 | 2.05 |
-| Full-scale demodulation error, fullscale_demod_error_pct (%) | -2.05 | -2.09 | -1.94 | -1.60 | -2.07 | -1.93 |
-| Differential loop crossover (MHz) | 1.51 | 2.40 | 1.16 | 1.81 | 1.11 | 2.58 |
-| 5 MOhm rhigh alone in .noise against 4kT/R | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
-| Ring at the start of the count, ring_ff (fF of C1 - C2) | 90.7 | 90.3 | 89.9 | 91.6 | 88.8 | 91.1 |
-| Amplifier recovery after the kick, recovery_us (us) | 6.4 | 13.5 | 3.9 | 5.2 | 4.3 | 9.0 |
-| Comparator current while enabled, comparator_ua (uA) | 1.80 | 1.07 | 3.10 | 2.32 | 2.35 | 1.43 |
-| Ring edges counted, edges | 128 | 128 | 128 | 128 | 128 | 128 |
-| Find from start to done, find_ms (ms, M = 64) | 2.66 | 2.66 | 2.66 | 2.66 | 2.66 | 2.66 |
+| Figure | Typical | Slow | Fast | ss_bcs_hot | ff_wcs_cold |
+|---|---|---|---|---|---|
+| OTA input noise, en_nv (nV/rtHz) | 24.7 | 20.1 | 28.5 | 30.2 | 18.8 |
+| Noise fold over the odd harmonics, noise_fold | 1.083 | 1.072 | 1.090 | 1.091 | 1.071 |
+| Odd harmonics that hold 99 % of the folded noise | 11 | 9 | 15 | 15 | 9 |
+| Demodulated gain, demod_gain_mv_per_ff (mV/fF) | 1.44 | 2.04 | 0.96 | 0.96 | 2.05 |
+| Full-scale demodulation error, fullscale_demod_error_pct (%) | -2.05 | -2.09 | -1.94 | -2.07 | -1.93 |
+| Differential loop crossover (MHz) | 1.51 | 2.40 | 1.16 | 1.11 | 2.58 |
+| 5 MOhm rhigh alone in .noise against 4kT/R | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
+| Ring at the start of the count, ring_ff (fF of C1 - C2) | 90.9 | 90.5 | 90.0 | 88.9 | 91.2 |
+| Amplifier recovery after the kick, recovery_us (us) | 6.4 | 13.4 | 3.9 | 4.3 | 9.0 |
+| Comparator current while enabled, comparator_ua (uA) | 1.54 | 0.73 | 2.91 | 1.90 | 1.29 |
+| Ring edges counted, edges | 128 | 128 | 128 | 128 | 128 |
+| Find from start to done, find_ms (ms, M = 64) | 2.65 | 2.65 | 2.65 | 2.65 | 2.65 |
 
-finder_rtl ran 23 finds with M = 256. The 19 that must succeed erred by -0.33 to -0.05 Hz, and
-the four that must fail (7 % above and below nominal, a sensor that does not ring, and a ring
-held under a 10 mV offset) raised fail and kept the word. finder_reset counted no unknown output
-at eight points around reset and measured the drive at 28300.05 Hz over 2000 periods.
+finder_rtl ran 25 finds with M = 256. The 21 that must succeed erred by -0.23 to +0.11 Hz, and
+demclk's edges lay 0.2 to 3.9 degrees from the model ring's extrema after done, most of it the
+model comparator's 100 to 200 ns delay. The four that must fail (7 % above and below nominal, a
+sensor that does not ring, and a ring held under a 10 mV offset) raised fail and kept the
+period. No clock edge reached the gated logic over 200 drive periods of normal operation.
+finder_reset counted no unknown output at eight points around reset and measured the drive at
+28300.05 Hz over 2000 periods, where the bench resolves one reference cycle.
 
 The offset bench also runs the drive clock with no signal. Over the 30 mismatch samples at
 typical the demodulated output reads -0.97 to +1.49 zF of C1 - C2.
@@ -176,8 +183,8 @@ Notes on these figures:
   the amplifier noise near the loop crossover does not fold down with the carrier harmonics.
 - The full-scale demodulation error compares the demodulated gain at 1.0 V peak with the gain at
   a tenth of it. At full scale the band limit draws up to about 3 uA from each follower, close
-  to its 3 uA bias, and the gain falls by 1.6 to 2.1 %.
-- The thd bench also prints thd_buffered_dbc, -17.8 to -19.7 dBc over the six corners. It is
+  to its 3 uA bias, and the gain falls by 1.9 to 2.1 %.
+- The thd bench also prints thd_buffered_dbc, -17.8 to -19.7 dBc over the five corners. It is
   taken at the crossbar input, which carries the low-pass current chopped by the crossbar through
   the band limit, so its odd harmonics are the demodulator's switched load and not the followers'
   distortion. No row uses it. The follower's 30 um2 gate carries part of that load back to the
@@ -186,7 +193,7 @@ Notes on these figures:
 - Start-up also requires both outputs to end within 100 mV of vcm, so an output stuck at a rail
   cannot pass as settled. The outputs end furthest from vcm at ff_wcs_cold (79 mV below), where
   the CMFB's common-mode error is largest.
-- finder.error_hz is the frequency of the word that the NCO is set to, less the ring frequency
+- finder.error_hz is the frequency of the period that the logic loads, less the ring frequency
   of the sensor model taken from its capacitance monitor over the count window of the same run.
   The resonance parameter is 1.5 % above nominal, and gear integration puts the simulated ring
   near 28712 to 28727 Hz. The ring is about 90 fF when the count starts, and the comparator
@@ -214,7 +221,7 @@ them, so its figures are those of the earlier channel.
 | Level shifter up | circuit/level_up.spice | vdd vddl vss in out |
 | Level shifter down | circuit/level_down.spice | vdd vddl vss in out |
 | Readout | circuit/readout.spice | see below |
-| Finder logic | rtl/finder.sv | clk_ref rst_n start ring, drive drive_en demclk kick_p kick_n cmp_en done fail word[23:0] |
+| Finder logic | rtl/finder.sv | clk_ref rst_n start ring, drive drive_en demclk kick_p kick_n cmp_en done fail period[23:0] |
 
 The readout is the top of the analog side. It holds the channel, the kick switches on inp and
 inn, the comparator on bufp and bufn, and a level shifter on every signal between the 1.2 V
@@ -229,7 +236,7 @@ logic and the 3.3 V blocks.
 | inp, inn | inout | | stators |
 | outp, outn | output | | amplifier outputs |
 | demp, demn | output | | demodulated output |
-| drive, drive_en | input | vddl | NCO output and its enable, shifted to drive_out and drive_en_out |
+| drive, drive_en | input | vddl | drive generator output and its enable, shifted to drive_out and drive_en_out |
 | demclk | input | vddl | demodulator clock |
 | kick_p, kick_n | input | vddl | kick switch gates |
 | cmp_en | input | vddl | comparator enable |
@@ -323,10 +330,27 @@ demclk's edges lie within 5 degrees of the model ring's extrema after done, or i
 where it must. The bench also counts the clock edges behind the find's clock gate over 200
 drive periods of normal operation, which must be none.
 
+Three more finds and the sixth corner were run on transistors outside CI, on the tree of the
+commit that brought in the bench in passes (ca4a578). No log of any pass showed an error.
+
+| Case | Run | error_hz | ring_ff |
+|---|---|---|---|
+| resonance 4.7 % below nominal | `make finder-cases`, finder_low, typical | +0.15 | 101.9 |
+| resonance 4.9 % above nominal | `make finder-cases`, finder_high, typical | -0.17 | 81.5 |
+| sensor on its orbit at 2.5 T, resonance 1.5 % above nominal | `make finder-cases`, finder_field, typical | +0.15 | 180.6 |
+| fast_cold | `signoff sim crossings/rhimex.toml finder --corner fast_cold` | +0.23 | 91.7 |
+
+At 2.5 T the drive runs for two periods before the start, and the kick then adds to the orbit
+of about 100 fF at its own phase, so the count starts on a larger ring.
+
 benches/logic_count.sh maps the logic on the typical library with yosys and prints its cells,
 area and flip-flops, those on the reference and those behind a clock gate. `make rtl` runs it
 after the two Icarus benches. It is a count from synthesis, not from the kit's flow, and it
-judges nothing.
+judges nothing. On this commit it gives 1169 cells and 17,598 um2 of cell area, with 166
+flip-flops and two clock gates. Eleven flip-flops see the reference in normal operation (the
+start synchroniser's three, the drive generator's 7-bit counter and its output), and 155 sit
+behind a gate: 138 behind the find's gate and the 17-bit fraction behind the gate that opens
+once each half period. The logic's current waits for its routed netlist (finder_flow).
 
 ## Channel model
 
@@ -376,7 +400,9 @@ and the sensor at rest, holds kick_p high for 5 us and prints the stator separat
 kick_separation_v on the model and transistor_kick_separation_v on the transistors. The model's
 outputs have no rails, so during a kick they swing further than the core's and return about 1 uA
 through RF into the stators, which leaves the model's separation about 6 % under the
-transistors'.
+transistors'. In the CI run above, imax fits to 1.32 uA a side at typical, and the stators stand
+1.02 V apart on the model against 1.08 V on the transistors. Without the limit the model held
+them 0.30 V apart.
 
 At typical the CI run above gives a demodulated output of 1.443 mV/fF on the model against
 1.440 on the transistors (+0.22 %), 157.6 zF/rtHz of model input noise against 157.8 on the
@@ -390,8 +416,8 @@ wide. The OTA tail then gets about half its current, the CMFB runs out of range,
 outputs leave vcm, so the transistors demodulate almost nothing. The fit, made with the core's
 inputs held at 1.1 V, follows the slip: in the fault's run of the CI run above gm falls from 86.4
 to 48.8 uS, the GBW from 73.7 to 38.3 MHz, en at fdrive rises from 24.7 to 33.6 nV/rtHz and the
-core's output sits 1.0 V above vcm. The model still demodulates 1.44 mV/fF, and model_agreement
-catches the fault.
+core's output sits 1.0 V above vcm. The model still demodulates 1.44 mV/fF against 3.4e-5 on the
+transistors, and model_agreement catches the fault.
 
 ## Layout
 
@@ -444,8 +470,8 @@ schematic and in the layout together, because the benches simulate the layout.
 
 Only the core is drawn. The other blocks are given by the sum of their device areas (W times L
 of every MOS device, rppd, rhigh and cap_cmim), which leaves out spacing, guard rings and
-wiring, so the total is an estimate until they are drawn. The finder logic's standard-cell area
-is not known yet, because its flow is not built.
+wiring, so the total is an estimate until they are drawn. The finder logic is left out: yosys
+maps it to 17,598 um2 of cells on the typical library, and its placed area waits for its flow.
 
 | Block | Area (um2) | Source |
 |---|---|---|
@@ -455,8 +481,8 @@ is not known yet, because its flow is not built.
 | Demodulator (band limit 26 pF and low-pass 50 pF of cap_cmim) | 50,866 | device area |
 | Kick switches | 2 | device area |
 | Ring comparator | 712 | device area |
-| Level shifters (six up, one down) | 42 | device area |
-| Readout, estimate | 72,968 | |
+| Level shifters (six up, one down) | 64 | device area |
+| Readout, estimate | 72,990 | |
 
 The cap_cmim outside the core is 75.9 pF: 18 pF across the crossbar inputs, 4 pF from each of
 them to ground and 49.9 pF in the low-pass. Before the band limit was moved across the
@@ -476,10 +502,10 @@ The first run met every row but three cases. The thd bench at fast_cold and one 
 ff_wcs_cold stopped on a time step at a clock edge, which gear integration with reltol=1e-4 for
 every bench mended. The estimate after the demodulator read 265 zF/rtHz at ss_bcs_hot, which the
 band limit before the crossbar mended. ss_bcs_hot and ff_wcs_cold are corners of
-signoff/rhimex.toml. fast_cold was one too, until the finder bench made the configuration's
-runs too long for CI. No row is worst there (in the last CI run that held it, every one of its
-figures lay inside those of the other corners), so it is now a corner of crossings/rhimex.toml
-alone, where `make crossings` still runs it. In the last `make crossings` run, on the extracted
+signoff/rhimex.toml. fast_cold was one too, but CI is kept to five corners on 8 cores, and no
+row is worst there (in the last CI run that held it, every one of its figures lay inside those of
+the other corners). It is now a corner of crossings/rhimex.toml alone, where `make crossings`
+still runs it. In the last `make crossings` run, on the extracted
 core, every binding and own row is met at every case. The stretch row noise_typical is shown
 missed at the hot cases, because `--corner` also applies this typical-only row there.
 
@@ -520,16 +546,17 @@ the Python packages and calls `make test`.
 signoff/pending lists every row that is not met and every part that is not built, and `make
 test` prints it. signoff/rhimex.toml therefore ends SIGNOFF OPEN, not PASS:
 - The finder's OpenROAD flow is not built, so finder_slack_slow, finder_slack_fast and
-  finder_route have no figure, and the logic's area is not known.
+  finder_route have no figure, and the logic's routed area and its vddl current are not known.
 - psrr_mirror (at least 75 dB at the worst of 30 samples) is missed after three recorded
   attempts, with 74.6 dB at the worst sample and 101.2 dB without mismatch. The input
   devices' own gate-to-drain capacitance sets it, not the drawing.
 - noise_demod_held (237 zF/rtHz) is missed after three recorded attempts, with 246.4 as the best
   figure and about 244 as the floor of this front end and low-pass.
-- The model-level find bench (finder_search) is not built.
+- The model-level find bench (finder_search) is not built, so the ring at model level and the
+  residual after done are not shown yet.
 - doc/datasheet.rst and doc/crossings.rst predate this design and have not been regenerated.
-- The kick switches, the comparator and the level shifters have not been through `make
-  crossings`.
+- The kick switches, the comparator, the level shifters and the finder and sequencing benches
+  have not been through `make crossings`.
 
 The five planted faults are in tests/faults/: a swap of the demodulator's phases, which the
 channel_typical row catches, a CMFB polarity swap, which the startup row catches, the tail mirror
