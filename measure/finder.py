@@ -67,23 +67,23 @@ def read_schedule(path):
         lines = Path(path).read_text().splitlines()
     except FileNotFoundError:
         raise MeasureError(f"{path}: missing") from None
+    # Times never go back, so the rows stay in time order.
     rows = {}
     for number, line in enumerate(lines, 1):
         fields = line.split()
         if len(fields) != 1 + len(SCHEDULE):
             raise MeasureError(f"{path} line {number}: {len(fields)} fields, {1 + len(SCHEDULE)} expected")
         time = finite_number(fields[0], f"{path} line {number}")
-        if rows and time < max(rows):
+        if rows and time < next(reversed(rows)):
             raise MeasureError(f"{path} line {number}: time goes back")
         rows[time] = fields[1:]
     if not rows:
         raise MeasureError(f"{path}: empty")
-    times = np.array(sorted(rows)) * 1e-9
     for time, levels in rows.items():
         if any(level not in ("0", "1") for level in levels):
             raise MeasureError(f"{path}: an output is unknown at {time} ns")
-    table = np.array([[int(level) for level in rows[time]] for time in sorted(rows)])
-    return times, dict(zip(SCHEDULE, table.T))
+    table = np.array([[int(level) for level in levels] for levels in rows.values()])
+    return np.array(list(rows)) * 1e-9, dict(zip(SCHEDULE, table.T))
 
 
 def switched(times, levels, rising):
