@@ -88,8 +88,9 @@ CMFB, RF and CF) is simulated from its extracted layout (wiring capacitance only
 other block from its schematic netlist with junction areas, so signoff words these rows "met on
 the schematic". The finder logic runs as RTL in Icarus. The channel model's rows compare the
 model with these netlists. One later commit dropped three unused columns from the find bench's
-record, and the find bench was rerun at typical after it with the same figures. The other later
-commits changed only documents.
+record, and the find bench was rerun at typical after it with the same figures. Another made the
+bench read its logic schedules in one pass, and it read the schedules of that rerun into the same
+times and levels as before. The other later commits changed only documents.
 
 The configuration holds the three corners of the specification, typical (tt, 3.3 V, 27 C,
 vddl 1.2 V), slow (ss, wcs resistors and capacitors, 3.0 V, -40 C, vddl 1.08 V) and fast (ff,
