@@ -12,7 +12,7 @@ CROSSING_BENCHES := loop frontend thd startup supply chain
 # longest bench first, so that the three slots end together
 CROSSING_RUNS := $(foreach bench,supply chain thd frontend startup loop,$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(corner)/$(bench).status))
 
-.PHONY: all bench noise finder finder-cases rtl test crossings crossing-runs layout render model model-sweep datasheet clean
+.PHONY: all bench noise finder finder-cases rtl flow flow-render test crossings crossing-runs layout render model model-sweep datasheet clean
 
 all: $(OSDI)
 
@@ -99,22 +99,39 @@ build/model/%/sweep.csv: $(OSDI) $(GDS) $(wildcard circuit/*.spice model/*.py mo
 	mkdir -p $(dir $@)
 	cp build/signoff/sweep.sim.model_sweep/spec/model_sweep/$*/sweep.csv $@
 
+# FINDER FLOW
+FLOW_RUN := build/signoff/rhimex.sim.finder_flow
+FLOW_GDS := $(FLOW_RUN)/spec/finder_flow/typical/flow/results/ihp-sg13g2/finder/base/6_final.gds
+
+# The finder logic through the stock ORFS flow, its routed netlist in Icarus and its power. A
+# missed row makes signoff exit 1, so the layout is drawn first and the status kept.
+flow:
+	signoff sim signoff/rhimex.toml finder_flow --out $(FLOW_RUN); status=$$?; \
+		$(MAKE) --no-print-directory flow-render && exit $$status
+
+# doc/finder_layout.png from the last run's GDS
+flow-render:
+	klayout -zz -r flow/render.py -rd gds=$(FLOW_GDS) -rd png=doc/finder_layout.png
+
 # DATASHEET
 MODEL_SWEEP := build/model/typical/sweep.csv
+SWEEP_RUN := build/signoff/sweep.sim.model_sweep
 CURVES := build/datasheet/curves
 MODELS := build/datasheet/model
+CURVE_CORNERS := typical,slow,fast
 JOBS ?= 3
 
 # Both sign-off runs are made afresh, and the generator refuses a report whose inputs have changed since.
-datasheet: $(OSDI) $(GDS)
+# The flow draws doc/finder_layout.png, which the datasheet shows.
+datasheet: $(OSDI) $(GDS) flow
 	rm -f $(MODEL_SWEEP)
 	$(MAKE) --no-print-directory $(MODEL_SWEEP)
 	signoff run -j $(JOBS) signoff/core.toml
 	signoff run -j $(JOBS) signoff/rhimex.toml
-	signoff sim datasheet/rhimex.toml frontend_sweep loop_sweep --corner typical,slow,fast --samples 0 \
+	signoff sim datasheet/rhimex.toml frontend_sweep loop_sweep --corner $(CURVE_CORNERS) --samples 0 \
 		-j $(JOBS) --out $(CURVES)
-	signoff sim signoff/rhimex.toml model --corner typical,slow,fast --samples 0 -j $(JOBS) --out $(MODELS)
-	python3 -m datasheet.build --curves $(CURVES) --sweep $(MODEL_SWEEP) --model $(MODELS)
+	signoff sim signoff/rhimex.toml model --corner $(CURVE_CORNERS) --samples 0 -j $(JOBS) --out $(MODELS)
+	python3 -m datasheet.build --curves $(CURVES) --model $(MODELS) --sweep $(SWEEP_RUN) --corners $(CURVE_CORNERS)
 
 clean:
 	rm -rf build

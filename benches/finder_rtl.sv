@@ -19,6 +19,7 @@ module finder_rtl;
     localparam real RECOVERY = 3.0;       // nominal periods of saturation after the kick
     localparam real TOLERANCE = 1.0;      // Hz
     localparam real PHASE_TOLERANCE = 5.0; // degrees
+    localparam real CHOP_LEAD = 12.5;     // degrees, ring at the crossbar input once it chops
     localparam int KICK = 4;
     localparam int NOMINAL = 9263039;
     localparam int BOUND = 60000;         // reference cycles for any find to end
@@ -151,7 +152,10 @@ module finder_rtl;
     endtask
 
     // Phase of the first rising edge of demclk after done against the nearest peak of the ring,
-    // positive when demclk is late. Zero puts the ring in quadrature with demclk.
+    // positive when demclk is late. Zero puts the ring in quadrature with demclk. The comparator
+    // here reads the ring with no phase, but in the readout the ring at the crossbar input leads
+    // the comparator's input by CHOP_LEAD once the crossbar chops, so that is where the peak is
+    // taken.
     task automatic phase_at_done(output real degrees, output bit seen);
         int rises_before = demclk_rises, peaks_before;
         realtime rise, earlier, nearest;
@@ -165,7 +169,7 @@ module finder_rtl;
             @(negedge clk_ref);
         seen = seen && peaks != peaks_before;
         nearest = rise - earlier < peak_time - rise ? earlier : peak_time;
-        degrees = (rise - nearest) * 1.0e-9 * f0 * 360.0;
+        degrees = (rise - nearest) * 1.0e-9 * f0 * 360.0 + CHOP_LEAD;
     endtask
 
     task automatic end_find(input bit succeed);

@@ -8,6 +8,16 @@ case $name in
     *) echo "rtl.sh: no bench named '$name'" >&2; exit 2 ;;
 esac
 
+# a gate-level run takes the netlist in place of the RTL
+netlist=
+if [ $# -gt 1 ]; then
+    if [ "$2" != "--netlist" ] || [ $# -ne 3 ] || [ ! -s "$3" ]; then
+        echo "rtl.sh: usage: rtl.sh BENCH [--netlist NETLIST]" >&2
+        exit 2
+    fi
+    netlist=$3
+fi
+
 dir=${SIGNOFF_DIR:-build/rtl/$name}
 mkdir -p "$dir" || exit 1
 log=$dir/$name.log
@@ -18,7 +28,18 @@ if ! sh benches/cells.sh "$dir/cells"; then
     exit 1
 fi
 
-iverilog -g2012 -s "$name" -o "$dir/$name.vvp" rtl/finder.sv "benches/$name.sv" \
+# In a netlist the clock tree's zero-delay buffers put the clock edges a few steps apart, so a
+# flip-flop could take data launched on the same edge. Each flip-flop's output is delayed by
+# 0.1 ns to avoid that race.
+if [ -n "$netlist" ]; then
+    sed -i 's/^\([[:space:]]*ihp_dff[a-z0-9_]*\) (/\1 #0.1 (/' "$dir/cells/sg13g2_stdcell.v" || exit 1
+    if ! grep -q 'ihp_dff_r #0.1 (' "$dir/cells/sg13g2_stdcell.v"; then
+        echo "rtl.sh: no flip-flop delay in the models" >&2
+        exit 1
+    fi
+fi
+
+iverilog -g2012 -s "$name" -o "$dir/$name.vvp" "${netlist:-rtl/finder.sv}" "benches/$name.sv" \
     "$dir/cells/sg13g2_udp.v" "$dir/cells/sg13g2_stdcell.v" || exit 1
 vvp -n "$dir/$name.vvp" > "$log"
 status=$?

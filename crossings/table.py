@@ -1,182 +1,31 @@
 #!/usr/bin/env python3
 import argparse
-import re
 import sys
-import tomllib
-from dataclasses import dataclass, field
 from pathlib import Path
+
+# make crossings and the tests run this file as a script, so the project root goes on the path
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure.runs import RunError, configuration, read_sim_log
 
 # Figures that no row judges but that the crossings must show all the same
 WATCHED = {"frontend": ["en_nv", "noise_demod_zf"], "loop": ["fc_dm_hz"]}
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE = re.compile(rf"^(\w+)=({NUMBER})$")
-SPREAD = re.compile(rf"^(\w+)=({NUMBER})\.\.({NUMBER})\(sigma ({NUMBER})\)$")
-HEADING = re.compile(r"^(\S+) (\S+?)( mismatch)?: (.*)$")
-ROW = re.compile(r"^row (\w+), (met|missed|not measured)(?: on the ([a-z ]+?))?: (.*)$")
-JUDGED = re.compile(rf"^({NUMBER}) (.*?) ?\(([^()]*)\) at (\S+)(?: sample (\d+); (\d+) values from .*)?$")
-CLOSING = re.compile(r"^Not a sign-off\. (.+); runs in \S+$")
-
-
-class RunLogError(Exception):
-    pass
-
-
-@dataclass
-class Verdict:
-    name: str
-    verdict: str
-    netlist: str = ""
-    value: str = ""
-    unit: str = ""
-    limit: str = ""
-    samples: int = 0
-    reason: str = ""
-
-
-@dataclass
-class Run:
-    bench: str
-    corner: str
-    status: int
-    figures: dict = field(default_factory=dict)
-    spreads: dict = field(default_factory=dict)
-    rows: list = field(default_factory=list)
-    failure: str = ""
-    sample_failure: str = ""
-    note: str = ""
-
-    @property
-    def finished(self):
-        return self.status in (0, 1) and bool(self.note) and not self.failure
-
-
-# RUN LOGS
-
-def read_run(folder, corner, bench):
-    """One run of signoff sim from its stdout log, stderr and exit status."""
-    base = Path(folder) / corner / bench
-    log = _text(base.with_suffix(".log"))
-    status_text = _text(base.with_suffix(".status")).strip()
-    if not re.fullmatch(r"\d+", status_text):
-        raise RunLogError(f"{base}.status: '{status_text}' is not an exit status")
-    run = Run(bench, corner, int(status_text))
-
-    for number, line in enumerate(log.splitlines(), 1):
-        where = f"{base}.log line {number}"
-        if line.strip():
-            _read_line(run, line.rstrip(), where)
-
-    if run.status not in (0, 1) and not run.failure:
-        errors = [line for line in _optional(base.with_suffix(".err")).splitlines() if line.strip()]
-        run.failure = f"signoff exited with {run.status}" + (f": {errors[-1].strip()}" if errors else "")
-    if not run.note and not run.failure:
-        run.failure = "the log ends before signoff's closing line"
-    return run
-
-
-def _read_line(run, line, where):
-    closing = CLOSING.match(line)
-    if closing:
-        run.note = closing.group(1)
-        return
-
-    row = ROW.match(line)
-    if row:
-        run.rows.append(_verdict(row, where))
-        return
-    if line.startswith("row "):
-        raise RunLogError(f"{where}: cannot read the row line '{line}'")
-
-    heading = HEADING.match(line)
-    if not heading:
-        raise RunLogError(f"{where}: cannot read '{line}'")
-    bench, corner, mismatch, body = heading.groups()
-    if (bench, corner) != (run.bench, run.corner):
-        raise RunLogError(f"{where}: '{bench} {corner}' in the log of {run.bench} at {run.corner}")
-
-    # A figure list starts with name=value, anything else is signoff's account of a failed run.
-    if not re.match(r"^\w+=", body):
-        if mismatch:
-            run.sample_failure = body
-        else:
-            run.failure = body
-        return
-    for entry in body.split(", "):
-        if mismatch:
-            spread = SPREAD.match(entry)
-            if not spread:
-                raise RunLogError(f"{where}: cannot read the mismatch figure '{entry}'")
-            run.spreads[spread.group(1)] = (spread.group(2), spread.group(3))
-        else:
-            figure = FIGURE.match(entry)
-            if not figure:
-                raise RunLogError(f"{where}: cannot read the figure '{entry}'")
-            run.figures[figure.group(1)] = figure.group(2)
-
-
-def _verdict(row, where):
-    name, verdict, netlist, detail = row.groups()
-    if verdict == "not measured":
-        return Verdict(name, verdict, netlist or "", reason=detail)
-    judged = JUDGED.match(detail)
-    if not judged:
-        raise RunLogError(f"{where}: cannot read the figure of row {name} in '{detail}'")
-    value, unit, limit, _, _, samples = judged.groups()
-    return Verdict(name, verdict, netlist or "", value, unit, limit, int(samples or 0))
-
-
-def _text(path):
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise RunLogError(f"{path}: missing") from None
-    except UnicodeDecodeError:
-        raise RunLogError(f"{path}: not a text file") from None
-    return text
-
-
-def _optional(path):
-    try:
-        return Path(path).read_text(errors="replace")
-    except FileNotFoundError:
-        return ""
-
 
 # CONFIGURATION
 
-def load(path, seen=()):
-    """A configuration with its includes, as (own corners, every row, every corner)."""
-    path = Path(path)
-    if path in seen:
-        raise RunLogError(f"{path}: included twice")
-    try:
-        config = tomllib.loads(path.read_text())
-    except (FileNotFoundError, tomllib.TOMLDecodeError) as error:
-        raise RunLogError(f"{path}: {error}") from None
-
-    rows, every = [], []
-    includes = config.get("include", [])
-    for include in [includes] if isinstance(includes, str) else includes:
-        _, included_rows, included_corners = load(include, (*seen, path))
-        rows += included_rows
-        every += included_corners
-    own = config.get("corner", [])
-    return own, rows + config.get("spec", []), every + own
-
-
 def cases(path, names):
     """Corners named as cases, from the configuration or its includes, or its own corners."""
-    own, rows, every = load(path)
+    config = configuration(path)
     if not names:
-        if not own:
-            raise RunLogError(f"{path}: has no corners of its own")
-        return own, rows
-    found = {corner["name"]: corner for corner in every}
+        if not config.own:
+            raise RunError(f"{path}: has no corners of its own")
+        return config.own, config.rows
+    found = {corner["name"]: corner for corner in config.corners}
     missing = [name for name in names if name not in found]
     if missing:
-        raise RunLogError(f"{path}: no corner named {', '.join(missing)}")
-    return [found[name] for name in names], rows
+        raise RunError(f"{path}: no corner named {', '.join(missing)}")
+    return [found[name] for name in names], config.rows
 
 
 def scope(row):
@@ -359,9 +208,9 @@ def main(arguments=None):
 
     try:
         corners, rows = cases(options.config, options.cases)
-        runs = {(corner["name"], bench): read_run(options.runs, corner["name"], bench)
+        runs = {(corner["name"], bench): read_sim_log(options.runs, corner["name"], bench)
                 for corner in corners for bench in options.benches}
-    except RunLogError as error:
+    except RunError as error:
         sys.exit(f"crossings/table.py: {error}")
 
     command = {"config": options.config,

@@ -435,3 +435,67 @@ a transient one, in the first op and in two of the four AC runs. The same follow
 hints as the chain bench let every op converge by gmin stepping. The slow margin moved from
 95.45 to 95.53 degrees, which suggests that the fallback point was slightly unsettled. Typical
 and fast did not change.
+
+Ring off quadrature after a find
+--------------------------------
+
+The first model-level finds with the product window left 7.6 to 8.6 fF of C1 - C2 at the
+demodulated output 24 periods after done, against 3.8 fF (1 % of full scale). The ring at done
+was 39 fF, and it lay 13 to 14 degrees off quadrature with demclk, at all three resonances.
+
+During a find the crossbar is held, so the low-pass behind it (73.8 kOhm a side, 50 pF across)
+loads the band limit (44.6 kOhm a side, 20.1 pF across) as a resistor in series with a
+capacitor at the carrier. Once the crossbar chops, the low-pass capacitor holds nearly DC and
+the load becomes almost resistive. The ring at the crossbar input then moves about 12.5 degrees
+earlier than where the comparator saw it during the count (23.8 degrees of lag held, 11.3
+chopping, from a run of the model alone and from the fitted values). The comparator's delay
+added 1 to 2 degrees more. The logic's timing of the peak itself was within those 2 degrees.
+
+The logic now advances the restart by 5.5 reference cycles beyond the synchroniser's 1.5,
+which is 13.3 to 14.7 degrees over the resonance range. The residual fell to 0.3 to 1.0 fF
+with the same finds, and finder_rtl's phase check takes the ring's peak at the crossbar input
+once it chops. Across the resistor and capacitor corners the load's shift moves from 10 to
+14.6 degrees, by a calculation from the same values, so the advance is a typical figure.
+
+Current of the finder logic in normal operation
+-----------------------------------------------
+
+The finder_idle row asks for at most 1 uA from vddl in normal operation, from the routed
+netlist with the activity of a gate-level run (OpenSTA, typical library). Three attempts are
+recorded, each a whole run of the finder_flow bench:
+
+1. The flow's stock clock tree padded the always-clocked branch with six buf_8 delay buffers to
+   match the clock gates' insertion delay, built the tree of buf_8 and buf_16 and added dummy
+   loads. It needed 104 hold buffers and read 9.5 uW (7.9 uA).
+2. The tree was built of buf_1 to buf_4 with no insertion delay and no dummy loads. The logic
+   read 4.36 uW (3.63 uA): 2.85 uW in the eleven flip-flops on the reference (the start
+   synchroniser, the 7-bit counter and the output), 0.76 uW in the clock buffers, 0.13 uW in
+   the two clock gates and 0.23 uW of leakage.
+3. The counter's five upper bits moved behind a third clock gate that opens on a borrow from
+   the two low bits, and the output flip-flop moved to the gate that opens once each half
+   period. The outputs are the same cycle for cycle (finder_rtl's 25 finds gave the same errors
+   and phases). The logic read 3.48 uW (2.90 uA): 0.71 uW in the two low bits, 0.63 uW in the
+   start synchroniser, 0.67 uW in the reference's clock buffers, 0.27 uW in the three gates and
+   0.24 uW of leakage.
+
+OpenSTA adds each flip-flop's unconditional CLK power group to the state-dependent ones, so a
+flip-flop on the reference reads about 53 fJ a cycle against the 21 to 31 fJ of its Liberty
+tables. Read without that, the third attempt would still be near 2 uA. Stepping the start
+synchroniser with the upper bits would save about 0.5 uW more, but a start would then need a
+pulse of at least 1 us and wait up to 3 us, and the logic would still draw about 2.5 uA. Any
+logic that keeps a 250 ns resolution needs flip-flops, a clock gate and a clock buffer on the
+reference, so the row stays open with 2.90 uA as its best figure.
+
+Flow of the finder logic
+------------------------
+
+- ORFS maps every adder to a Kogge-Stone tree unless SYNTH_OPERATIONS_ARGS is set. The finder
+  has no multiplier, so -booth alone leaves yosys's own adders, about 530 um2 smaller.
+- read_vcd annotated only the 36 ports while the VCD held only the top-level nets, and the
+  power was then the default activity. The bench dumps two levels of the netlist, and fails
+  unless read_vcd annotates every pin.
+- At 75 % utilisation two Metal3 spacing violations between the clk_ref pin and VDD at the die
+  edge stayed until the 20th routing iteration. At 85 % the router clears in five.
+- OpenROAD 26Q2 refuses report_power -highest_power_instances. The bench uses -instances.
+- A `make -n` of a target that runs the flow passed -n through signoff to the flow's own make,
+  which stopped midway. flow/run.sh drops the calling make's flags.

@@ -222,6 +222,48 @@ def pwl_sources(schedule, vddl):
     return "\n".join(lines) + "\n"
 
 
+def readout_end_ns(start_ns, nominal_ns, window):
+    """End of a readout pass that holds the start, the kick, the wait and a window for the slowest ring."""
+    return round(start_ns + (KICK + WAIT + SLOW * window + 3) * nominal_ns)
+
+
+def copy_corner(folder):
+    """The corner's model header and cell netlists in folder, under the names that the decks include."""
+    for source, name in ((post.environment("SIGNOFF_HEADER"), "header.spice"),
+                         (post.environment("SIGNOFF_NETLIST"), "cells.spice")):
+        if Path(source).resolve() != (folder / name).resolve():
+            shutil.copyfile(source, folder / name)
+
+
+def sensor_card(resonance, field):
+    """The sensor model's card with its resonance over fdrive and its field in T."""
+    return f".model mems_model mems bfield={field:g} f0={{{resonance:.6g}*fdrive}}\n"
+
+
+def schedule_deck(schedule, vddl, end_ns):
+    """The logic's sources and the readout's finish time."""
+    return pwl_sources(schedule, vddl) + f".csparam finish={end_ns * 1e-9:.9g}\n"
+
+
+def record_edges(folder, vddl):
+    """Ring edges of a readout run in folder, also written to ring.edges for the logic, each INPUT_NS late."""
+    ring = read_steps(folder / "ring.wave", ["ring"])
+    edges = ring_edges(ring["time"], ring["ring"], vddl / 2)
+    (folder / "ring.edges").write_text("".join(f"{1e9 * time + INPUT_NS:.3f} {level}\n" for time, level in edges))
+    return edges
+
+
+def check_count(schedule, counted, result):
+    """End of the count in s, once the logic is done and both passes switch alike up to it."""
+    if result["done"] != 1 or result["fail"] != 0:
+        raise MeasureError(f"the logic ended with done {result['done']:g} and fail {result['fail']:g}")
+    # The readout ran on the first schedule, which holds cmp_en high past the count.
+    count_end = switched(counted[0], counted[1]["cmp_en"], False)
+    if len(count_end) == 0 or not same_until(schedule, counted, count_end[-1]):
+        raise MeasureError("the logic's outputs before the end of the count differ between the passes")
+    return count_end[-1]
+
+
 def same_until(first, second, end):
     """Whether two schedules switch the same outputs at the same times before end."""
     def before(schedule):
@@ -250,35 +292,24 @@ def main():
     vddl = finite_number(post.environment("SIGNOFF_VDDL"), "SIGNOFF_VDDL")
     nominal_ns = 1e9 / frequency
     start_ns = round(2 * nominal_ns)
-    end_ns = round(start_ns + (KICK + WAIT + SLOW * window + 3) * nominal_ns)
+    end_ns = readout_end_ns(start_ns, nominal_ns, window)
 
     # SCHEDULE
     program = compile_logic(folder, window)
     schedule, _ = run_logic(folder, program, "schedule", start_ns, end_ns)
 
     # READOUT
-    for source, name in ((post.environment("SIGNOFF_HEADER"), "header.spice"),
-                         (post.environment("SIGNOFF_NETLIST"), "cells.spice")):
-        if Path(source).resolve() != (folder / name).resolve():
-            shutil.copyfile(source, folder / name)
+    copy_corner(folder)
     for name in CIRCUITS:
         shutil.copyfile(ROOT / name, folder / Path(name).name)
-    (folder / "sensor.spice").write_text(
-        f".model mems_model mems bfield={options.field:g} f0={{{options.resonance:.6g}*fdrive}}\n")
-    (folder / "schedule.spice").write_text(pwl_sources(schedule, vddl) + f".csparam finish={end_ns * 1e-9:.9g}\n")
+    (folder / "sensor.spice").write_text(sensor_card(options.resonance, options.field))
+    (folder / "schedule.spice").write_text(schedule_deck(schedule, vddl, end_ns))
     run_deck(folder, "finder")
-    ring = read_steps(folder / "ring.wave", ["ring"])
-    edges = ring_edges(ring["time"], ring["ring"], vddl / 2)
-    (folder / "ring.edges").write_text("".join(f"{1e9 * time + INPUT_NS:.3f} {level}\n" for time, level in edges))
+    edges = record_edges(folder, vddl)
 
     # COUNT
     counted, result = run_logic(folder, program, "count", start_ns, end_ns, "ring.edges")
-    if result["done"] != 1 or result["fail"] != 0:
-        raise MeasureError(f"the logic ended with done {result['done']:g} and fail {result['fail']:g}")
-    # The readout ran on the first schedule, which holds cmp_en high past the count.
-    count_end = switched(counted[0], counted[1]["cmp_en"], False)
-    if len(count_end) == 0 or not same_until(schedule, counted, count_end[-1]):
-        raise MeasureError("the logic's outputs before the end of the count differ between the passes")
+    check_count(schedule, counted, result)
 
     wave = read_wave(folder / "finder.wave", COLUMNS)
     post.report(find_figures(wave, [time for time, _ in edges], counted, 1e-9 * start_ns, result["period"],

@@ -16,6 +16,8 @@ module finder #(
     localparam logic [23:0] SHORTEST = 24'd8821942; // 29715 Hz
     localparam logic [23:0] LONGEST = 24'd9750567;  // 26885 Hz
     localparam int HOLDOFF = 35;                    // quarter of a nominal period
+    localparam int ADVANCE = 11;                    // half cycles, see PEAK
+    localparam logic [6:0] FIRST = NOMINAL[23:17] - 1'b1; // first half period's count
 
     // M edges of each kind take 1.05 M nominal periods for the slowest ring in range. The
     // quarter on top covers the wait for the first edge and a few edges lost to noise.
@@ -36,10 +38,10 @@ module finder #(
     state_t state, state_next;
     logic [2:0] start_sync;
     logic [2:0] ring_sync;
-    logic [6:0] count;
+    logic [6:0] count, count_next;
     logic [16:0] fraction, fraction_sum;
     logic [23:0] half;
-    logic level, carry, tick, busy, restart, load, find_clk, tick_clk;
+    logic level, carry, tick, borrow, busy, restart, load, find_clk, tick_clk, count_clk;
     logic [HW-1:0] halves, halves_next;
     logic [TW-1:0] elapsed;
     logic [7:0] since;  // cycles since the last accepted edge, saturating
@@ -66,9 +68,11 @@ module finder #(
 
     // CLOCK GATES
     // The sequencer's clock runs from the start edge to the end of a find, and for the one edge
-    // after reset that raises drive_en. The fraction's clock runs once each half period.
+    // after reset that raises drive_en. The fraction's and the level's clock runs once each half
+    // period. The counter's upper bits step once in four cycles, on a borrow from the low ones.
     sg13g2_lgcp_1 find_gate (.GCLK(find_clk), .CLK(clk_ref), .GATE(start_rise | busy | ~drive_en));
     sg13g2_lgcp_1 tick_gate (.GCLK(tick_clk), .CLK(clk_ref), .GATE(tick | restart | load));
+    sg13g2_lgcp_1 count_gate (.GCLK(count_clk), .CLK(clk_ref), .GATE(borrow | restart | load));
 
     // DRIVE GENERATOR
     // Half periods of the integer part or one cycle more, the carry of the fraction choosing, so
@@ -78,28 +82,37 @@ module finder #(
     assign half = busy ? NOMINAL : period;
     assign {carry, fraction_sum} = {1'b0, fraction} + {1'b0, half[16:0]};
     assign tick = count == 0;
+    assign borrow = count[1:0] == 0;
     assign restart = start_rise && state != BURST;
 
+    assign count_next = restart ? FIRST
+                      : load ? lead[14:8] - 2'd2
+                      : tick ? half[23:17] + carry - 1'b1
+                      : count - 1'b1;
+
     always_ff @(posedge clk_ref or negedge rst_n)
+        if (!rst_n) count[1:0] <= FIRST[1:0];
+        else count[1:0] <= count_next[1:0];
+
+    // The upper bits change only on a borrow from the low ones or a new count.
+    always_ff @(posedge count_clk or negedge rst_n)
+        if (!rst_n) count[6:2] <= FIRST[6:2];
+        else count[6:2] <= count_next[6:2];
+
+    // A find clears the level at its start, which is a restart, and holds it through every tick.
+    always_ff @(posedge tick_clk or negedge rst_n)
         if (!rst_n) begin
-            count <= NOMINAL[23:17] - 1'b1;
+            fraction <= '0;
             level <= 1'b0;
         end else begin
-            if (restart) count <= NOMINAL[23:17] - 1'b1;
-            else if (load) count <= lead[14:8] - 2'd2;
-            else if (tick) count <= half[23:17] + carry - 1'b1;
-            else count <= count - 1'b1;
+            if (restart) fraction <= '0;
+            else if (load) fraction <= {lead[7:0], 9'b0};
+            else fraction <= fraction_sum;
 
             if (state_next != IDLE) level <= 1'b0;
             else if (load) level <= parity;
-            else if (tick) level <= ~level;
+            else level <= ~level;
         end
-
-    always_ff @(posedge tick_clk or negedge rst_n)
-        if (!rst_n) fraction <= '0;
-        else if (restart) fraction <= '0;
-        else if (load) fraction <= {lead[7:0], 9'b0};
-        else fraction <= fraction_sum;
 
     assign drive = level;
     assign demclk = level;
@@ -116,7 +129,11 @@ module finder #(
     // average (half a cycle to the next reference edge, one more in the synchroniser), so the
     // peak lies 1.5 cycles before the midpoint of its two stamps. A toggle at a peak raises
     // demclk, which leaves the ring in quadrature with it.
-    assign lead_start = -11'(age) - 11'd4;
+    // The toggle is advanced by 5.5 cycles more. Once the crossbar chops, the low-pass behind it
+    // stops loading the band limit at the carrier, so the ring at the crossbar input moves about
+    // 12.5 degrees earlier than the comparator saw it during the count. The comparator's own
+    // delay (100 to 300 ns) adds the rest.
+    assign lead_start = -11'(age) - 11'd4 - 11'(ADVANCE);
 
     // SEQUENCER
     always_comb begin

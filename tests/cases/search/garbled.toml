@@ -1,0 +1,3 @@
+[[spec]]
+name = "noise_demod_held"
+max = 237 zF

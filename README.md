@@ -258,7 +258,7 @@ The finder logic runs on vddl from the kit's standard cells.
 | done, fail | output | outcome of the last find, cleared by the next start |
 | period[23:0] | output | the drive period in reference cycles, unsigned, 8 integer and 16 fractional bits, for read-back |
 
-The drive frequency is 4 MHz x 65536 / period. After reset period is 9263039 (28300.0004 Hz),
+The drive frequency is 4 MHz x 65536 / period. After reset period is 9263039 (28299.9996 Hz),
 and a find loads only a period from 8821942 to 9750567 (29715 to 26885 Hz).
 
 The core keeps the OTA drains (outp, outn) apart from the feedback net (fbp, fbn) so that the

@@ -6,6 +6,18 @@ The folder crossings/ is written by hand. It holds a small configuration and run
 folder a test: every row met, a missed row with a figure left out, a missing log, a garbled
 figure, an ngspice error, a failed mismatch sample and signoff stopping with exit status 2.
 
-The folder datasheet/ is written by hand. It holds a small configuration with the report.json and
-spec/values.csv that a run of signoff would leave for it, with every kind of row: judged at each
-corner, at typical only, over mismatch samples, as a stretch row and not measured.
+The folder datasheet/ is written by hand. It holds a small configuration and, in run/, the
+report.json and spec/values.csv that a run of signoff would leave for it, with every kind of row:
+judged at each corner, at typical only, over mismatch samples, as a stretch row and not measured.
+The command logs of finder_flow and finder_search in run/spec/ hold made-up figures, so that the
+generator's reading of both benches can be tested without their runs.
+
+The folder runs/ is written by hand. It holds the spec/ folder of a run in the form that signoff
+leaves it, with a deck's run.log in ngspice's form, a post script's log beside it, command logs
+with notes and a tool's own line, and a run that printed no figure.
+
+The folder flow/ is written by hand. It holds short reports in the form that the finder's flow,
+OpenSTA's power report and the detailed router leave them, for the reader of finder_flow.
+
+The folder search/ is written by hand. It holds a small configuration with the rows that
+finder_search reads, a garbled one, and a short record of the comparator output in ngspice's form.
