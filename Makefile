@@ -101,7 +101,7 @@ build/model/%/sweep.csv: $(OSDI) $(GDS) $(wildcard circuit/*.spice model/*.py mo
 
 # FINDER FLOW
 FLOW_RUN := build/signoff/rhimex.sim.finder_flow
-FLOW_GDS := $(FLOW_RUN)/spec/finder_flow/typical/flow/results/ihp-sg13g2/finder/base/6_final.gds
+FLOW_GDS := spec/finder_flow/typical/flow/results/ihp-sg13g2/finder/base/6_final.gds
 
 # The finder logic through the stock ORFS flow, its routed netlist in Icarus and its power. A
 # missed row makes signoff exit 1, so the layout is drawn first and the status kept.
@@ -109,9 +109,9 @@ flow:
 	signoff sim signoff/rhimex.toml finder_flow --out $(FLOW_RUN); status=$$?; \
 		$(MAKE) --no-print-directory flow-render && exit $$status
 
-# doc/finder_layout.png from the last run's GDS
+# doc/finder_layout.png from the GDS of the last run in FLOW_RUN
 flow-render:
-	klayout -zz -r flow/render.py -rd gds=$(FLOW_GDS) -rd png=doc/finder_layout.png
+	klayout -zz -r flow/render.py -rd gds=$(FLOW_RUN)/$(FLOW_GDS) -rd png=doc/finder_layout.png
 
 # DATASHEET
 MODEL_SWEEP := build/model/typical/sweep.csv
@@ -122,12 +122,13 @@ CURVE_CORNERS := typical,slow,fast
 JOBS ?= 3
 
 # Both sign-off runs are made afresh, and the generator refuses a report whose inputs have changed since.
-# The flow draws doc/finder_layout.png, which the datasheet shows.
-datasheet: $(OSDI) $(GDS) flow
+# The finder's layout picture is drawn from the flow that the sign-off run made.
+datasheet: $(OSDI) $(GDS)
 	rm -f $(MODEL_SWEEP)
 	$(MAKE) --no-print-directory $(MODEL_SWEEP)
 	signoff run -j $(JOBS) signoff/core.toml
 	signoff run -j $(JOBS) signoff/rhimex.toml
+	$(MAKE) --no-print-directory flow-render FLOW_RUN=build/signoff/rhimex
 	signoff sim datasheet/rhimex.toml frontend_sweep loop_sweep --corner $(CURVE_CORNERS) --samples 0 \
 		-j $(JOBS) --out $(CURVES)
 	signoff sim signoff/rhimex.toml model --corner $(CURVE_CORNERS) --samples 0 -j $(JOBS) --out $(MODELS)

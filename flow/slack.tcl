@@ -1,15 +1,5 @@
-foreach name {FINDER_LIBERTY FINDER_ODB FINDER_SPEF FINDER_SDC} {
-    if {![info exists ::env($name)] || ![file exists $::env($name)]} {
-        puts stderr "slack.tcl: $name is not set or missing"
-        exit 1
-    }
-}
-
-read_liberty $::env(FINDER_LIBERTY)
-read_db $::env(FINDER_ODB)
-set ::clock_tree_built 1
-read_sdc $::env(FINDER_SDC)
-read_spef $::env(FINDER_SPEF)
+set required {}
+source [file join [file dirname [info script]] open.tcl]
 
 # DERATE
 # The SDC sets the same derate. It is set again here, so that the figure does not rest on the SDC.

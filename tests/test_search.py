@@ -9,6 +9,7 @@ from measure.finder import (KICK, SCHEDULE, SLOW, WAIT, check_count, readout_end
                             sensor_card)
 from measure.search import (decay_time, figures, last_periods, largest, period_mean, quadrature_error,
                             ring_amplitudes, ring_at, row_limit, same_edges, valid_after)
+from test_finder import schedule_of
 from test_measure import CASES, run
 
 SEARCH = CASES / "search"
@@ -21,17 +22,6 @@ TAU = 11.2e-3
 
 def decaying(time, amplitude=90.0, tau=TAU, frequency=RING, offset=0.0):
     return offset + amplitude * np.exp(-time / tau) * np.sin(2 * np.pi * frequency * time)
-
-
-def schedule_of(changes):
-    """A schedule from (time, name, level) changes, every output low at zero."""
-    levels = {name: 0 for name in SCHEDULE}
-    times, rows = [0.0], [dict(levels)]
-    for time, name, level in sorted(changes):
-        levels[name] = level
-        times.append(time)
-        rows.append(dict(levels))
-    return np.array(times), {name: np.array([row[name] for row in rows]) for name in SCHEDULE}
 
 
 def clock_changes(start, period, count, name="demclk"):

@@ -46,8 +46,10 @@ times that zero.
 
 In normal operation the drive generator runs at the period held in the logic, drive_en is high,
 the sensor's Lorentz drive and the demodulator clock (demclk) follow it, the kick switches are
-open and the comparator is off. Only the generator's counter, its output flip-flop and the start
-synchroniser see the 4 MHz reference, and everything else in the logic is clock-gated. While the
+open and the comparator is off. Only the start synchroniser, the two low bits of the generator's
+counter and the three clock gates see every edge of the 4 MHz reference. The counter's upper bits
+step once in four cycles, on a borrow from the low ones, the output flip-flop and the fraction
+once each half period, and the rest of the logic not at all. While the
 reset is asserted every logic output is low, so the drive is off. drive_en rises at the first
 reference edge after the release, and the generator starts at the nominal period, 28.3 kHz.
 
@@ -68,9 +70,12 @@ A rising edge on start begins a find:
    equals the period times M^2/2, so the period is the sum shifted right, with no divider.
 6. A period within 28.3 kHz +/- 5 % is loaded. The generator then restarts from the ring's
    peak, the midpoint of the last rising edge and the falling edge after it, less the 1.5
-   reference cycles that an edge takes through the synchroniser on average. demclk rises at
-   the ring's peaks, so the ring lies in quadrature with demclk and demodulates to little. done
-   rises with drive_en.
+   reference cycles that an edge takes through the synchroniser on average and 5.5 cycles
+   more. Once the crossbar chops, the low-pass behind it no longer loads the band limit at the
+   carrier, and the ring at the crossbar input moves about 12.5 degrees earlier than the
+   comparator saw it during the count. The comparator's delay adds 1 to 3 degrees. demclk
+   then rises at the ring's peaks as the crossbar sees them, so the ring lies in quadrature
+   with demclk and demodulates to little. done rises with drive_en.
 7. A period out of range, or fewer than M edges of each kind within M + M/4 nominal periods,
    keeps the previous period and raises fail. drive and demclk resume at the previous period.
 
@@ -347,11 +352,12 @@ of about 100 fF at its own phase, so the count starts on a larger ring.
 benches/logic_count.sh maps the logic on the typical library with yosys and prints its cells,
 area and flip-flops, those on the reference and those behind a clock gate. `make rtl` runs it
 after the two Icarus benches. It is a count from synthesis, not from the kit's flow, and it
-judges nothing. On this commit it gives 1169 cells and 17,598 um2 of cell area, with 166
-flip-flops and two clock gates. Eleven flip-flops see the reference in normal operation (the
-start synchroniser's three, the drive generator's 7-bit counter and its output), and 155 sit
-behind a gate: 138 behind the find's gate and the 17-bit fraction behind the gate that opens
-once each half period. The logic's current waits for its routed netlist (finder_flow).
+judges nothing. On this commit it gives 1169 cells and 17,562 um2 of cell area, with 166
+flip-flops and three clock gates. Five flip-flops see the reference in normal operation (the
+start synchroniser's three and the counter's two low bits), and 161 sit behind a gate: 138
+behind the find's gate, the counter's five upper bits behind the gate that opens on a borrow,
+and the 17-bit fraction and the output flip-flop behind the gate that opens once each half
+period.
 
 ## Channel model
 
