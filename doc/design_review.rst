@@ -219,7 +219,7 @@ plan was changed to an electrostatic kick and a count of the free ring-down's pe
      - Medium
      - A find lasts about 10 ms. Every finder bench takes the reference frequency from the sensor
        model's capacitance monitor in the same run.
-     - finder bench (finder_search is not built yet)
+     - finder bench, finder_search
 
 Review of the finder's first cut
 --------------------------------
@@ -262,10 +262,11 @@ against what was built. Seven faults were shown.
        field of about a tenth of full scale for tens of milliseconds.
      - High
      - At the end of the count the drive generator restarts from the ring's peak, the midpoint of
-       the last rising edge and the falling edge after it, less the synchroniser's 1.5 cycles, so
-       that demclk rises at the ring's peaks and the ring lies in quadrature with it.
+       the last rising edge and the falling edge after it, less the synchroniser's 1.5 cycles and
+       5.5 cycles for the demodulator's load shift, so that demclk rises at the ring's peaks as the
+       chopping crossbar sees them and the ring lies in quadrature with it.
      - finder_rtl, phase of demclk against the ring at every successful find within 5 degrees;
-       the residual after done waits for finder_search
+       finder_search_residual, 1.04 fF at most after done
    * - 19
      - With vdd up and vddl absent the up-shifter's latch has both pull-downs off. At ff and 85 C
        its output leaks up to vdd, which closes both kick switches, enables the comparator and

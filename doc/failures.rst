@@ -323,6 +323,7 @@ Time step of the find bench
 ---------------------------
 
 The first whole find on transistors had not ended after 50 minutes. Three things were found:
+
 - The sensor model at rest rejected about 40 % of its time steps. Its integrals near zero were
   held to the simulator's absolute charge tolerance, so the step chased femtometres of motion.
   The model now keeps each integral a million times smaller and scales it up after idt, which

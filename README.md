@@ -85,17 +85,17 @@ phase. A find with the product window takes about 9 ms.
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of the commit that recorded the
-finder's review cases (4f22251), with an empty HOME. It ran the measurement tests and `signoff
-run` on both configurations in 19 min 15 s on 8 cores. signoff/core.toml ended SIGNOFF PASS and
-signoff/rhimex.toml SIGNOFF OPEN, every failure standing in signoff/pending. The core (OTA,
-CMFB, RF and CF) is simulated from its extracted layout (wiring capacitance only), and every
-other block from its schematic netlist with junction areas, so signoff words these rows "met on
-the schematic". The finder logic runs as RTL in Icarus. The channel model's rows compare the
-model with these netlists. One later commit dropped three unused columns from the find bench's
-record, and the find bench was rerun at typical after it with the same figures. Another made the
-bench read its logic schedules in one pass, and it read the schedules of that rerun into the same
-times and levels as before. The other later commits changed only documents.
+All figures below come from the sign-off runs of one `make datasheet JOBS=8` on a clean clone of
+the commit that brought in the finder's flow and its product-window finds (5115387). It ran
+`signoff run` on both configurations, the specification's rows of signoff/rhimex.toml in 21 min
+on 8 cores. signoff/core.toml ended SIGNOFF PASS and signoff/rhimex.toml SIGNOFF OPEN, every
+failure standing in signoff/pending. The core (OTA, CMFB, RF and CF) is simulated from its
+extracted layout (wiring capacitance only), and every other block from its schematic netlist
+with junction areas, so signoff words these rows "met on the schematic". The finder logic runs
+as RTL in Icarus, and as its routed netlist in the flow's bench. The channel model's rows compare
+the model with these netlists. Every analog figure is the same to the printed digit as in the
+CI run of the earlier commit 4f22251, whose logic differed only in the drive generator's clocking
+and the restart's advance.
 
 The configuration holds the three corners of the specification, typical (tt, 3.3 V, 27 C,
 vddl 1.2 V), slow (ss, wcs resistors and capacitors, 3.0 V, -40 C, vddl 1.08 V) and fast (ff,
@@ -124,7 +124,9 @@ passives, 3.6 V, -40 C).
 | finder (Hz) | within 2 | -0.05 | +0.17 | +0.01 | -0.04 | +0.06 |
 | finder_rtl, failed checks | 0 | 0 | | | | |
 | finder_reset, unknown outputs | 0 | 0 | | | | |
-| finder_slack_slow, finder_slack_fast, finder_route | | not built | | | | |
+| finder_slack_slow, worst slack after routing, slow library, 5 % derate (ns) | at least 0 | 0.32 | | | | |
+| finder_slack_fast, the same at the fast library (ns) | at least 0 | 0.10 | | | | |
+| finder_route, violations after detailed routing | 0 | 0 | | | | |
 
 The project's own configuration adds these rows:
 
@@ -141,6 +143,12 @@ The project's own configuration adds these rows:
 | sensor_orbit, change of the C1 - C2 amplitude over the chain run (%) | at most 1 | 0.17 | ss_bcs_hot | met |
 | finder_reset_drive, failed checks after reset | 0 | 0 | | met |
 | sequencing_kick_p, _kick_n, _enable, _clk, _drive and _drive_en, highest voltage with vddl absent and then ramped (V) | at most 0.3 | 1.1e-7 | fast | met |
+| finder_gates, failed checks of finder_rtl on the routed netlist | 0 | 0 | typical | met |
+| finder_idle, the logic's vddl current in normal operation (uA) | at most 1 | 2.90 | typical | open |
+| finder_search_error, worst of the three product-window finds (Hz) | within 1 | -0.19 | typical | met |
+| finder_search_time, longest find (ms) | at most 15 | 9.93 | typical | met |
+| finder_search_ring_min and _ring_max, ring at the start of the count (fF) | 50 to 120 | 78.8 to 96.3 | typical | met |
+| finder_search_residual, demodulated output after done (fF of C1 - C2) | at most 3.8 | 1.04 | typical | met |
 
 We also keep the gain 5 % inside its limits (1.68 to 3.8 mV/fF), which every corner meets with
 1.70 to 3.78. All four planted faults of this configuration are caught in the same run, and the
@@ -166,9 +174,9 @@ Figures printed by the same run that no row judges:
 | Ring edges counted, edges | 128 | 128 | 128 | 128 | 128 |
 | Find from start to done, find_ms (ms, M = 64) | 2.65 | 2.65 | 2.65 | 2.65 | 2.65 |
 
-finder_rtl ran 25 finds with M = 256. The 21 that must succeed erred by -0.23 to +0.11 Hz, and
-demclk's edges lay 0.2 to 3.9 degrees from the model ring's extrema after done, most of it the
-model comparator's 100 to 200 ns delay. The four that must fail (7 % above and below nominal, a
+finder_rtl ran 25 finds with M = 256. The 21 that must succeed erred by -0.20 to +0.06 Hz, and
+demclk's edges lay -1.4 to +2.4 degrees from the extrema of the ring as the chopping crossbar
+sees it (12.5 degrees ahead of the model comparator's input) after done. The four that must fail (7 % above and below nominal, a
 sensor that does not ring, and a ring held under a 10 mV offset) raised fail and kept the
 period. No clock edge reached the gated logic over 200 drive periods of normal operation.
 finder_reset counted no unknown output at eight points around reset and measured the drive at
@@ -207,9 +215,10 @@ Notes on these figures:
   just before the find.
 
 The datasheet, doc/datasheet.rst, is generated with its plots by `make datasheet` from fresh
-runs and names the run and netlist level of every figure. Its committed copy predates the
-mirrored core, the band limit across the followers and the finder, and was not regenerated for
-them, so its figures are those of the earlier channel.
+runs and names the run and netlist level of every figure. Its committed copy comes from the run
+above. datasheet/build.py gathers the figures and draws the plots, and the text is the template
+datasheet/datasheet.rst.j2. The generator and crossings/table.py read signoff's run folders
+through measure/runs.py alone.
 
 ## Blocks
 
@@ -307,6 +316,8 @@ while vddl is absent. Neither draws more than leakage once settled (0.35 nA at f
 | finder | the readout on transistors and the finder logic in Icarus in passes, the sensor model at zero field with its resonance 1.5 % above nominal, M = 64 | error_hz (the frequency of the loaded period less the sensor's ring frequency from its capacitance monitor in the same run), period_hz, ring_hz, ring_ff at the start of the count, recovery_us after the kick, comparator_ua, edges counted, find_ms |
 | finder_rtl | Icarus, the logic around a behavioural sensor, front end and comparator, 25 finds with M = 256 | failures, finds, each find's error in Hz and phase at done in degrees, gated_edges_idle |
 | finder_reset | Icarus, the logic alone through reset | unknown_outputs, drive_hz, failures |
+| finder_search | the channel model fitted at the corner, the sensor model at zero field, the transistor kick switches and comparator, and the logic in Icarus in passes, M = 256, at typical | error_low_hz, error_mid_hz and error_high_hz at resonances 4.9 % below, 0.5 % above and 4.9 % above nominal (the lowest with 30 mV at the comparator's input), worst_error_hz, find_time_ms, ring_min_ff and ring_max_ff at the start of the count, residual_ff after done, ring_done_ff, decay_ms, valid_1pct_ms and valid_noise_ms |
+| finder_flow | the logic through the stock OpenROAD flow, its routed netlist in Icarus, and OpenSTA's power with the activity of a gate-level run | slack_slow_ns and slack_fast_ns, route_violations, cells, area_um2, cell_area_um2, utilisation_pct, gate_failures, idle_uw and idle_ua, find_uw and find_ua |
 | sequencing | the readout on transistors with vdd up, vddl at 0 for 20 ms and then ramped, every logic input at its reset value (low) | the highest voltage over the run on the kick switch gates, the comparator enable, clk, drive_out and drive_en_out |
 
 The transistor bench runs the logic and the readout in passes, because ngspice rejects and
@@ -358,6 +369,67 @@ start synchroniser's three and the counter's two low bits), and 161 sit behind a
 behind the find's gate, the counter's five upper bits behind the gate that opens on a borrow,
 and the 17-bit fraction and the output flip-flop behind the gate that opens once each half
 period.
+
+### Product-window finds on the model
+
+finder_search runs whole finds with the product window (M = 256) at typical on the channel
+model fitted at the corner (through the model bench's own fit), the sensor model at zero field,
+the transistor kick switches and comparator, and the logic in Icarus, coupled in passes as in the
+transistor bench. The level shifters are ideal there. On transistors they cost three times the
+run time of the rest of the deck, and their few ns are small beside the comparator's delay. A
+fourth pass reruns the readout with the logic's whole schedule, drive and demclk after done
+included, for 24 nominal periods after done. The bench fails unless its ring edges match the
+find pass's to the picosecond up to the end of the count and C1 - C2 matches within 0.01 fF up
+to done. The three cases ran in parallel in 7 min 10 s of the run above.
+
+| Case | error (Hz) | ring at the count's start (fF) | find (ms) | residual after done (fF) | off quadrature (deg) | decay (ms) |
+|---|---|---|---|---|---|---|
+| resonance 4.9 % below nominal, 30 mV at the comparator | -0.05 | 96.3 | 9.93 | -0.29 | -0.45 | 11.4 |
+| resonance 0.5 % above nominal | -0.08 | 88.6 | 9.41 | -0.39 | -0.62 | 10.8 |
+| resonance 4.9 % above nominal | -0.19 | 78.8 | 9.04 | -1.04 | -1.94 | 10.4 |
+
+The residual is the demodulated output's mean over the last two drive periods, over the
+model's demodulated gain (1.443 mV/fF, from the model bench's chain deck on the fitted model). The
+ring was 34 fF at done in the case with the largest residual. Taken back to done along the
+measured decay, we estimate that the output is within 1 % of full scale (3.8 fF) at done in every
+case, and within the noise after the demodulator in 10 Hz (237 zF/rtHz, 0.75 fF) at most 4.2 ms
+after done (valid_1pct_ms = 0, valid_noise_ms = 4.25). These times are estimates from the
+residual and the decay, not runs to those instants. Before the restart's advance the same finds
+left 7.6 to 8.6 fF, 13 to 14 degrees off quadrature, and the output would have needed about
+10 ms to fall under 1 % of full scale and 28 ms to fall under the noise.
+
+### Finder logic through the flow
+
+flow/run.sh runs the stock OpenROAD flow scripts at $FLOW_HOME for the ihp-sg13g2 platform on
+rtl/finder.sv with its product parameters, read through slang, in a work folder of its own.
+flow/finder/ holds its configuration and constraints: clk_ref at 4 MHz, start, ring and rst_n
+asynchronous with a 20 ns bound on their paths and no hold check, outputs settled within a
+fifth of a cycle into 20 fF, a 5 % derate, both library corners (slow 1.08 V 125 C and fast
+1.32 V -40 C) in repair, a clock tree of buf_1 to buf_4 with no insertion delay or dummy
+loads, tracks on the cells' 0.48 and 0.42 um grid, and fillers without decaps placed before
+detailed routing. The finder_flow bench (measure/flow.py) then times the routed block with each
+library alone, runs finder_rtl on the routed netlist in Icarus with the kit's cell models, and
+takes the power from OpenSTA at the typical library with the activity of a gate-level run that
+annotates every pin.
+
+| Figure | Value |
+|---|---|
+| Worst setup or hold slack, slow library, 5 % derate (ns) | 0.32 (hold) |
+| Worst setup or hold slack, fast library, 5 % derate (ns) | 0.10 (hold) |
+| Violations after detailed routing | 0 |
+| Cells, fillers excluded | 1,480 |
+| Cell area (um2) | 19,536 |
+| Core area (um2) | 21,098 at 92.6 % utilisation (CORE_UTILIZATION = 85) |
+| finder_rtl on the routed netlist, failed checks | 0 of 25 finds |
+| vddl power and current in normal operation (uW, uA) | 3.48, 2.90 |
+| vddl power and current while a find counts (uW, uA) | 47.7, 39.8 |
+
+The flow took 10.9 min of the run above, with the other benches on the same cores, and about
+7 min alone on 3 cores. The core is twice the 10,000 um2 that the logic was meant to fit in,
+because its 166 flip-flops alone take 8,130 um2, and the placer stops at a higher utilisation.
+The current in normal operation misses its own row of 1 uA (design failures note, "Current of
+the finder logic in normal operation"). doc/finder_layout.png is drawn from the run's GDS by
+flow/render.py (`make flow-render`).
 
 ## Channel model
 
@@ -475,10 +547,10 @@ schematic and in the layout together, because the benches simulate the layout.
 
 ### Area of the whole channel
 
-Only the core is drawn. The other blocks are given by the sum of their device areas (W times L
-of every MOS device, rppd, rhigh and cap_cmim), which leaves out spacing, guard rings and
-wiring, so the total is an estimate until they are drawn. The finder logic is left out: yosys
-maps it to 17,598 um2 of cells on the typical library, and its placed area waits for its flow.
+Only the core and the finder logic are laid out, the core drawn and the logic by the flow. The
+other blocks are given by the sum of their device areas (W times L of every MOS device, rppd,
+rhigh and cap_cmim), which leaves out spacing, guard rings and wiring, so the total is an
+estimate until they are drawn.
 
 | Block | Area (um2) | Source |
 |---|---|---|
@@ -489,7 +561,8 @@ maps it to 17,598 um2 of cells on the typical library, and its placed area waits
 | Kick switches | 2 | device area |
 | Ring comparator | 712 | device area |
 | Level shifters (six up, one down) | 64 | device area |
-| Readout, estimate | 72,990 | |
+| Finder logic | 21,098 | the flow's core |
+| Readout with its logic, estimate | 94,088 | |
 
 The cap_cmim outside the core is 75.9 pF: 18 pF across the crossbar inputs, 4 pF from each of
 them to ground and 49.9 pF in the low-pass. Before the band limit was moved across the
@@ -534,16 +607,18 @@ benches yet. signoff/pending keeps this open.
 | `make finder CORNER=typical` | a whole find on the readout's transistors, the finder logic in Icarus in passes (M = 64) |
 | `make finder-cases` | finds on transistors at typical with the resonance 4.7 % below and 4.9 % above nominal, and with the sensor on its orbit at 2.5 T (benches/finder_cases.toml, outside CI) |
 | `make rtl` | the finder's Icarus benches, whole finds around the behavioural model and the reset test, then the logic's cells and flip-flops from yosys |
+| `make flow` | the finder logic through the stock OpenROAD flow (bench finder_flow), then doc/finder_layout.png from its GDS |
 | `make test` | builds the core's GDS, runs the measurement tests, then `signoff run` on each configuration in signoff/, then the open items |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and corner ranges (crossings/rhimex.toml, outside CI), then doc/crossings.rst |
 | `make model CORNER=slow` | fits the channel model at the corner, runs the chain on the transistors and on the model, and prints the fitted parameters with the agreement |
 | `make model-sweep CORNER=typical` | demodulated output from 1 fF of C1 - C2 to full scale on the model, with three transistor points (model/sweep.toml, outside CI), into build/model/CORNER/sweep.csv |
-| `make datasheet` | the model sweep, both sign-off configurations afresh, the curve benches of datasheet/rhimex.toml and the model at typical, slow and fast, then doc/datasheet.rst and its plots |
+| `make datasheet` | the model sweep, both sign-off configurations afresh (the flow and the product-window finds among them), the finder's layout picture, the curve benches of datasheet/rhimex.toml and the model at typical, slow and fast, then doc/datasheet.rst and its plots from datasheet/datasheet.rst.j2 |
 
 The project needs ngspice 45, Icarus Verilog 13, OpenVAF, Magic, Netgen, KLayout, Yosys with
-read_slang (for `make rtl` only), the IHP SG13G2 PDK under $PDK_ROOT,
-Python 3 with numpy, scipy, matplotlib and pytest (`python3 -m pip install numpy scipy matplotlib pytest`),
-and `signoff`, the sign-off tool of the machine image. The last line of
+read_slang, OpenROAD with OpenSTA and the OpenROAD flow scripts (ihp-sg13g2 platform) at
+$FLOW_HOME, the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with numpy, scipy, matplotlib, jinja2 and
+pytest (`python3 -m pip install numpy scipy matplotlib jinja2 pytest`), and `signoff`, the sign-off
+tool of the machine image. The last line of
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure stands in signoff/pending, which `make test` prints. CI runs `.ci/run`, which installs
 the Python packages and calls `make test`.
@@ -552,16 +627,15 @@ the Python packages and calls `make test`.
 
 signoff/pending lists every row that is not met and every part that is not built, and `make
 test` prints it. signoff/rhimex.toml therefore ends SIGNOFF OPEN, not PASS:
-- The finder's OpenROAD flow is not built, so finder_slack_slow, finder_slack_fast and
-  finder_route have no figure, and the logic's routed area and its vddl current are not known.
+- finder_idle (at most 1 uA from vddl in normal operation) is missed after three recorded
+  attempts, with 2.90 uA as the best figure. The start synchroniser, the counter's two low
+  bits, the clock gates and the clock tree see every edge of the 4 MHz reference.
 - psrr_mirror (at least 75 dB at the worst of 30 samples) is missed after three recorded
   attempts, with 74.6 dB at the worst sample and 101.2 dB without mismatch. The input
   devices' own gate-to-drain capacitance sets it, not the drawing.
 - noise_demod_held (237 zF/rtHz) is missed after three recorded attempts, with 246.4 as the best
   figure and about 244 as the floor of this front end and low-pass.
-- The model-level find bench (finder_search) is not built, so the ring at model level and the
-  residual after done are not shown yet.
-- doc/datasheet.rst and doc/crossings.rst predate this design and have not been regenerated.
+- doc/crossings.rst predates this design and has not been regenerated.
 - The kick switches, the comparator, the level shifters and the finder and sequencing benches
   have not been through `make crossings`.
 
