@@ -23,20 +23,9 @@ mkdir -p "$dir" || exit 1
 log=$dir/$name.log
 
 # the clock gates are the kit's own cells
-if ! sh benches/cells.sh "$dir/cells"; then
+if ! sh benches/cells.sh "$dir/cells" ${netlist:+--netlist}; then
     echo "rtl.sh: no standard-cell models for Icarus" >&2
     exit 1
-fi
-
-# In a netlist the clock tree's zero-delay buffers put the clock edges a few steps apart, so a
-# flip-flop could take data launched on the same edge. Each flip-flop's output is delayed by
-# 0.1 ns to avoid that race.
-if [ -n "$netlist" ]; then
-    sed -i 's/^\([[:space:]]*ihp_dff[a-z0-9_]*\) (/\1 #0.1 (/' "$dir/cells/sg13g2_stdcell.v" || exit 1
-    if ! grep -q 'ihp_dff_r #0.1 (' "$dir/cells/sg13g2_stdcell.v"; then
-        echo "rtl.sh: no flip-flop delay in the models" >&2
-        exit 1
-    fi
 fi
 
 iverilog -g2012 -s "$name" -o "$dir/$name.vvp" "${netlist:-rtl/finder.sv}" "benches/$name.sv" \

@@ -23,7 +23,6 @@ LOGS = "logs/ihp-sg13g2/finder/base"
 REPORTS = "reports/ihp-sg13g2/finder/base"
 LEAST_ANNOTATED = 0.95      # of the pins, from the gate-level run's VCD
 LONGEST_SLACK = 1000.0      # ns, beyond which the timer found no path
-FLIP_FLOP_DELAY = "#0.1"    # ns on each flip-flop's output, as benches/rtl.sh gives a netlist
 
 
 # PARSERS
@@ -128,12 +127,8 @@ def gate_failures(folder, netlist):
 def activity_program(folder, netlist):
     """The gate-level activity bench compiled against the netlist and the kit's cell models."""
     cells = folder / "cells"
-    run(["sh", "benches/cells.sh", str(cells)], folder / "cells.log")
+    run(["sh", "benches/cells.sh", str(cells), "--netlist"], folder / "cells.log")
     models = cells / "sg13g2_stdcell.v"
-    text, delayed = re.subn(r"^(\s*ihp_dff\w*) \(", rf"\1 {FLIP_FLOP_DELAY} (", models.read_text(), flags=re.M)
-    if delayed == 0:
-        raise MeasureError(f"{models}: no flip-flop to delay")
-    models.write_text(text)
     program = folder / "finder_idle.vvp"
     run(["iverilog", "-g2012", "-s", "finder_idle", "-o", str(program), str(netlist), "benches/finder_idle.sv",
          str(cells / "sg13g2_udp.v"), str(models)], folder / "compile.log")

@@ -1,14 +1,13 @@
 import math
 import shutil
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError, finder, post
+from measure import MeasureError, finder, post, runs
 from measure.files import finite_number, read_wave
 from model import bench, fit
 
@@ -40,13 +39,7 @@ CASES = {
 
 def row_limit(path, name, key="max"):
     """A limit above zero of the [[spec]] row name in a signoff configuration."""
-    try:
-        config = tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise MeasureError(f"{path}: {error}") from None
-    rows = [row for row in config.get("spec", []) if row.get("name") == name]
+    rows = [row for row in runs.configuration(path).rows if row.get("name") == name]
     if len(rows) != 1:
         raise MeasureError(f"{path}: {len(rows)} rows named {name}, one expected")
     value = rows[0].get(key)
