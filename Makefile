@@ -2,6 +2,7 @@ CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OSDI := build/osdi/mems.osdi build/osdi/channel.osdi
 GDS := build/gds/core.gds
+PICTURES := $(patsubst build/gds/%.gds,doc/%_layout.png,$(GDS))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # CROSSINGS
@@ -28,10 +29,10 @@ bench: $(OSDI)
 noise: $(OSDI)
 	signoff sim signoff/rhimex.toml frontend --corner $(CORNER)
 
-# core drawn by the kit's generators, then the resistor layers that Magic leaves off
-$(GDS): layout/core.tcl layout/fix_resistors.py
+# each block drawn by the kit's generators, then the resistor layers that Magic leaves off
+build/gds/%.gds: layout/%.tcl layout/fix_resistors.py
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
 	test -s $@
 	klayout -zz -r layout/fix_resistors.py -rd gds=$@
 
@@ -57,10 +58,10 @@ layout: $(OSDI) $(GDS)
 	signoff sim signoff/rhimex.toml loop --corner typical
 	signoff sim signoff/rhimex.toml frontend --corner typical
 
-render: doc/core_layout.png
+render: $(PICTURES)
 
-doc/core_layout.png: $(GDS) layout/render.py
-	klayout -zz -r layout/render.py -rd gds=$(GDS) -rd png=$@
+$(PICTURES): doc/%_layout.png: build/gds/%.gds layout/render.py
+	klayout -zz -r layout/render.py -rd gds=$< -rd png=$@
 
 test: $(OSDI) $(GDS)
 	python3 -m pytest -q tests
