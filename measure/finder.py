@@ -6,7 +6,7 @@ import numpy as np
 
 from measure import MeasureError, post
 from measure.files import finite_number, read_steps, read_values, read_wave
-from model.fit import run_deck
+from measure.spice import run_deck
 
 REFERENCE_HZ = 4e6          # finder's reference clock
 FRACTION_BITS = 16          # of the period output, in reference cycles

@@ -7,6 +7,7 @@ from measure.chain import demodulated_per_ff
 from measure.files import read_values
 from measure.frontend import demodulated_noise
 from measure.noise import input_noise_zf
+from measure.spice import run_deck
 from model import fit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -50,20 +51,30 @@ def drive(path, current):
 
 def chain(path, frequency):
     """Demodulated output in V per fF of C1 - C2, and the C1 - C2 peak in fF, from a chain run in path."""
-    fit.run_deck(path, "chain")
+    run_deck(path, "chain")
     gain, peak, _ = demodulated_per_ff(path / "chain.wave", frequency, PERIODS)
     return gain, peak
 
 
+KICK = ["separation_v", "outp_v", "outn_v", "outp_max_v", "outn_max_v", "outp_min_v", "outn_min_v", "demp_max_v",
+        "demn_max_v"]
+
+
 def kick(path):
-    """Stator separation and output levels at the end of a kick on inp, from a kick run in path."""
-    fit.run_deck(path, "kick")
-    return read_values(path / "kick.values", ["separation_v", "outp_v", "outn_v"])
+    """Stator separation and outputs at the end of a kick on inp, and their extremes during it, from a kick run."""
+    run_deck(path, "kick")
+    values = read_values(path / "kick.values", KICK)
+    return {
+        **values,
+        "out_max_v": max(values["outp_max_v"], values["outn_max_v"]),
+        "out_min_v": min(values["outp_min_v"], values["outn_min_v"]),
+        "dem_max_v": max(values["demp_max_v"], values["demn_max_v"]),
+    }
 
 
 def dynamic_range(path, demod_gain):
     """Front-end gain, input noise and the range in BANDWIDTH_HZ after the demodulator, from .noise on the model."""
-    fit.run_deck(path, "noise")
+    run_deck(path, "noise")
     values = read_values(path / "noise.values", ["gain_v_per_ff", "crossbar_gain_v_per_ff", "onoise_v",
                                                  "lowpass_noise_v"])
     if not values["gain_v_per_ff"] > 0:
@@ -117,6 +128,8 @@ def main():
         "core_out_mv": 1e3 * (level - VCM),
         "kick_separation_v": model_kick["separation_v"],
         "transistor_kick_separation_v": transistor_kick["separation_v"],
+        **{f"{level}kick_{name}": record[name] for level, record in (("", model_kick), ("transistor_", transistor_kick))
+           for name in ("out_max_v", "out_min_v", "dem_max_v")},
     }
     notes = fit.explain(parameters, frequency) + [
         f"core_out_mv: outp against vcm at the operating point of the fit, {1e3 * (level - VCM):.1f} mV; the model "
@@ -127,8 +140,14 @@ def main():
         f"kick_separation_v: |inp - inn| after 5 us with kick_p high, the kick cell's switches on the model's "
         f"inputs with the 2 pF stators and 1 pF of sensor at rest on each, {model_kick['separation_v']:.3f} V on the "
         f"model and {transistor_kick['separation_v']:.3f} V (transistor_kick_separation_v) on the transistors; "
-        f"outp and outn end at {model_kick['outp_v']:.2f} and {model_kick['outn_v']:.2f} V on the model, which has "
-        f"no rails, and at {transistor_kick['outp_v']:.2f} and {transistor_kick['outn_v']:.2f} V on the transistors",
+        f"outp and outn end at {model_kick['outp_v']:.2f} and {model_kick['outn_v']:.2f} V on the model and at "
+        f"{transistor_kick['outp_v']:.2f} and {transistor_kick['outn_v']:.2f} V on the transistors",
+        f"kick_out_max_v and kick_out_min_v: highest and lowest of outp and outn during the kick run, "
+        f"{model_kick['out_min_v']:.2f} to {model_kick['out_max_v']:.2f} V on the model against "
+        f"{transistor_kick['out_min_v']:.2f} to {transistor_kick['out_max_v']:.2f} V on the transistors "
+        f"(transistor_kick_out_min_v, transistor_kick_out_max_v), the model held to the fitted output range; "
+        f"kick_dem_max_v, the highest demodulated node, {model_kick['dem_max_v']:.2f} V on the model against "
+        f"{transistor_kick['dem_max_v']:.2f} V on the transistors",
     ]
     post.report(figures, notes)
 

@@ -15,6 +15,10 @@ module channel(vdd, vss, iref, vcm, clk, inp, inn, outp, outn, demp, demn, bufp,
     parameter real cin = 0 from [0:inf);                // F, input to ground
     parameter real gcm = 75e-6 from (0:inf);            // S, output common-mode conductance of the CMFB
     parameter real imax = 1.3e-6 from (0:inf);          // A, largest differential output current, per side
+    parameter real vlow = 0.3;                          // V, lowest output of the core
+    parameter real vhigh = 3.0;                         // V, highest output of the core
+    parameter real glimit = 1e-4 from (0:inf);          // S, beyond the output range
+    parameter real vsoft = 20e-3 from (0:inf);          // V, width of the limit's knee
 
     // input noise, differential: en^2 = white + flicker/f
     parameter real white = 4e-16 from [0:inf);          // V^2/Hz
@@ -40,6 +44,27 @@ module channel(vdd, vss, iref, vcm, clk, inp, inn, outp, outn, demp, demn, bufp,
 
     real vd, vo, swing, sense, straight, crossed, ip, in;
 
+    // ln(1 + exp(x)), written so that neither branch overflows
+    analog function real softplus;
+        input x;
+        real x;
+        begin
+            if (x > 0)
+                softplus = x + ln(1 + exp(-x));
+            else
+                softplus = ln(1 + exp(x));
+        end
+    endfunction
+
+    // Current that holds a node inside vlow to vhigh, with a knee vsoft wide at each end
+    analog function real limit;
+        input v, low, high, width, conductance;
+        real v, low, high, width, conductance;
+        begin
+            limit = conductance * width * (softplus((v - high) / width) - softplus((low - v) / width));
+        end
+    endfunction
+
     analog begin
         // INPUT NOISE
         I(noisy) <+ V(noisy);
@@ -53,6 +78,9 @@ module channel(vdd, vss, iref, vcm, clk, inp, inn, outp, outn, demp, demn, bufp,
         swing = imax * tanh(0.5 * gm * vd / imax);
         I(outp, vss) <+ swing + gcm * vo + V(outp, vcm) / rout + cout * ddt(V(outp, vss));
         I(outn, vss) <+ -swing + gcm * vo + V(outn, vcm) / rout + cout * ddt(V(outn, vss));
+        // The core's outputs stop at its output range, as its cascodes leave saturation.
+        I(outp, vss) <+ limit(V(outp, vss), vlow, vhigh, vsoft, glimit);
+        I(outn, vss) <+ limit(V(outn, vss), vlow, vhigh, vsoft, glimit);
         I(inp, vss) <+ cin * ddt(V(inp, vss));
         I(inn, vss) <+ cin * ddt(V(inn, vss));
 

@@ -1,7 +1,6 @@
 import argparse
 import math
 import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -9,11 +8,14 @@ from scipy.optimize import least_squares, nnls
 
 from measure import MeasureError
 from measure.files import read_sweep, read_values
+from measure.spice import run_deck
 
 DECKS = Path(__file__).parent / "decks"
 BAND = (1 / 3, 3)          # of fdrive, where the carrier's gain is set
 WIDE = (1e-3, 10)          # of fdrive, for the low-pass poles
 MODEL = "channel_fit"
+SWING = [f"{name}_{sign}_{unit}" for sign in ("positive", "negative")
+         for name, unit in (("ip", "a"), ("in", "a"), ("freep", "v"), ("freen", "v"))]
 
 
 # RECORDS
@@ -108,16 +110,22 @@ def fit_core(frequency, feedback, output, drive, current, fdrive):
 
 
 def fit_swing(values):
-    """Largest output current per side, the differential half of the drain currents for either sign of a large input.
+    """Largest output current per side, and the output range, for either sign of a large input.
 
     values holds the current out of the core into each held output (ip, in) with inp above inn (positive) and below
-    it (negative).
+    it (negative), and the outputs of a second core whose drains are free (freep, freen) for both signs. The range
+    is the mean of both signs at each end.
     """
     positive = 0.5 * (values["in_positive_a"] - values["ip_positive_a"])
     negative = 0.5 * (values["ip_negative_a"] - values["in_negative_a"])
     if not (positive > 0 and negative > 0):
         raise MeasureError(f"core swings {positive:.4g} A and {negative:.4g} A for a large input of either sign")
-    return {"imax": 0.5 * (positive + negative)}
+    ends = [sorted((values[f"freep_{sign}_v"], values[f"freen_{sign}_v"])) for sign in ("positive", "negative")]
+    low = 0.5 * (ends[0][0] + ends[1][0])
+    high = 0.5 * (ends[0][1] + ends[1][1])
+    if not high - low > 1.0:
+        raise MeasureError(f"core output range {low:.4g} to {high:.4g} V for a large input is under 1 V")
+    return {"imax": 0.5 * (positive + negative), "vlow": low, "vhigh": high}
 
 
 def fit_follower(frequency, gain, output, level_in, level_out):
@@ -148,21 +156,6 @@ def fit_band(frequency, admittance, rlp, clp, fdrive):
 
 
 # RUNS
-
-def run_deck(folder, name):
-    """Run one deck in folder with ngspice, failing on any error that it reports."""
-    log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream,
-                                stderr=subprocess.STDOUT).returncode
-    text = log.read_text()
-    for line in text.splitlines():
-        lowered = line.strip().lower()
-        if lowered.startswith("error") or "timestep too small" in lowered or "simulation(s) aborted" in lowered:
-            raise MeasureError(f"{log}: {line.strip()}")
-    if status != 0:
-        raise MeasureError(f"{log}: ngspice exited with {status}")
-
 
 def prepare(folder, header, netlist):
     """Copy the corner's header and cell netlists into folder under the names that the decks include."""
@@ -200,8 +193,7 @@ def fit(folder, fdrive):
         _same(frequency, folder / "core_drive.data", ["v"])["v"],
         _same(frequency, folder / "core_input.data", ["i"])["i"],
         fdrive)
-    parameters.update(fit_swing(read_values(folder / "swing.values", ["ip_positive_a", "in_positive_a",
-                                                                       "ip_negative_a", "in_negative_a"])))
+    parameters.update(fit_swing(read_values(folder / "swing.values", SWING)))
 
     levels = read_values(folder / "follower.values", ["in_level_v", "out_level_v"])
     frequency, gain = read_response(folder / "follower_gain.data", ["g"])
@@ -249,6 +241,8 @@ def figures(parameters, fdrive):
         "cout_ff": 1e15 * parameters["cout"],
         "cin_ff": 1e15 * parameters["cin"],
         "imax_ua": 1e6 * parameters["imax"],
+        "vlow_v": parameters["vlow"],
+        "vhigh_v": parameters["vhigh"],
         "rf_mohm": 1e-6 * parameters["rf"],
         "cf_ff": 1e15 * parameters["cf"],
         "en_white_nv": 1e9 * math.sqrt(parameters["white"]),
@@ -276,6 +270,9 @@ def explain(parameters, fdrive):
         f"imax {1e6 * parameters['imax']:.3f} uA: largest output current per side, half the difference of the "
         "drain currents into outputs held at vcm with 0.5 V across the inputs, mean of both signs; the model's OTA "
         "gives imax tanh(gm vd / 2 imax) a side",
+        f"output range {parameters['vlow']:.3f} to {parameters['vhigh']:.3f} V: a second core with each drain on its "
+        "feedback net and 0.5 V across the inputs, lowest and highest output, mean of both signs; the model's outputs "
+        "meet a steep smooth limit there",
         f"RF {1e-6 * parameters['rf']:.3f} MOhm: real part of the feedback admittance, {band}",
         f"CF {1e15 * parameters['cf']:.1f} fF: imaginary part of the feedback admittance, {band}; below the drawn "
         "90 fF because RF's body capacitance returns part of the current to ground",

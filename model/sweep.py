@@ -2,6 +2,7 @@ import csv
 
 from measure import MeasureError, post
 from measure.files import read_values
+from measure.spice import run_deck
 from model import fit
 from model.bench import IDRIVE, FULL_SCALE_V, chain, corner, drive, level_folder
 
@@ -18,7 +19,7 @@ def main():
 
     # Full scale is 1.0 V peak at the OTA outputs, at the model's gain at this corner.
     model = level_folder(folder, "model", parameters, header, netlist)
-    fit.run_deck(model, "noise")
+    run_deck(model, "noise")
     gain = read_values(model / "noise.values", ["gain_v_per_ff"])["gain_v_per_ff"]
     if not gain > 0:
         raise MeasureError(f"the model's gain is {gain} V/fF")

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
+from measure.spice import run_deck
 from model import fit
 
 FDRIVE = 28.3e3
@@ -43,7 +44,9 @@ def demod_input(cband=CBAND):
 
 def swing_values(imax=IMAX):
     return (f"ip_positive_a = {-imax + OFFSET}\nin_positive_a = {imax + OFFSET}\n"
-            f"ip_negative_a = {imax + OFFSET}\nin_negative_a = {-imax + OFFSET}\n")
+            "freep_positive_v = 0.31\nfreen_positive_v = 3.02\n"
+            f"ip_negative_a = {imax + OFFSET}\nin_negative_a = {-imax + OFFSET}\n"
+            "freep_negative_v = 3.04\nfreen_negative_v = 0.29\n")
 
 
 def write_response(path, **columns):
@@ -99,13 +102,37 @@ def test_inverted_ota_fails():
         fit.fit_core(FREQUENCY, feedback, output, drive, current, FDRIVE)
 
 
+RANGE = {"freep_positive_v": 0.2, "freen_positive_v": 3.0, "freep_negative_v": 3.1, "freen_negative_v": 0.4}
+
+
 def test_swing_is_the_differential_half():
-    values = {"ip_positive_a": -1.2e-6, "in_positive_a": 1.4e-6, "ip_negative_a": 1.5e-6, "in_negative_a": -1.3e-6}
+    values = {"ip_positive_a": -1.2e-6, "in_positive_a": 1.4e-6, "ip_negative_a": 1.5e-6, "in_negative_a": -1.3e-6,
+              **RANGE}
     assert fit.fit_swing(values)["imax"] == pytest.approx(1.35e-6, rel=1e-9)
 
 
+@pytest.mark.parametrize("swap", [False, True])
+def test_output_range_is_the_mean_of_both_signs(swap):
+    values = {"ip_positive_a": -1.2e-6, "in_positive_a": 1.4e-6, "ip_negative_a": 1.5e-6, "in_negative_a": -1.3e-6,
+              **RANGE}
+    if swap:
+        for sign in ("positive", "negative"):
+            values[f"freep_{sign}_v"], values[f"freen_{sign}_v"] = values[f"freen_{sign}_v"], values[f"freep_{sign}_v"]
+    fitted = fit.fit_swing(values)
+    assert fitted["vlow"] == pytest.approx(0.3, rel=1e-9)
+    assert fitted["vhigh"] == pytest.approx(3.05, rel=1e-9)
+
+
+def test_output_stuck_near_vcm_fails():
+    values = {"ip_positive_a": -1.2e-6, "in_positive_a": 1.4e-6, "ip_negative_a": 1.5e-6, "in_negative_a": -1.3e-6,
+              "freep_positive_v": 1.0, "freen_positive_v": 1.2, "freep_negative_v": 1.2, "freen_negative_v": 1.0}
+    with pytest.raises(MeasureError, match="output range"):
+        fit.fit_swing(values)
+
+
 def test_swing_of_wrong_sign_fails():
-    values = {"ip_positive_a": 1.3e-6, "in_positive_a": -1.3e-6, "ip_negative_a": 1.3e-6, "in_negative_a": -1.3e-6}
+    values = {"ip_positive_a": 1.3e-6, "in_positive_a": -1.3e-6, "ip_negative_a": 1.3e-6, "in_negative_a": -1.3e-6,
+              **RANGE}
     with pytest.raises(MeasureError, match="swings"):
         fit.fit_swing(values)
 
@@ -196,7 +223,7 @@ def test_garbled_swing_fails(tmp_path):
     write_records(tmp_path)
     path = tmp_path / "swing.values"
     path.write_text(path.read_text().replace("in_negative_a = ", "in_negative_a = x"))
-    with pytest.raises(MeasureError, match="swing.values line 4.*not a number"):
+    with pytest.raises(MeasureError, match="swing.values line 6.*not a number"):
         fit.fit(tmp_path, FDRIVE)
 
 
@@ -204,7 +231,7 @@ def test_swing_missing_a_sign_fails(tmp_path):
     write_records(tmp_path)
     path = tmp_path / "swing.values"
     path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if "negative" not in line))
-    with pytest.raises(MeasureError, match="ip_negative_a, in_negative_a missing"):
+    with pytest.raises(MeasureError, match="ip_negative_a, in_negative_a, freep_negative_v, freen_negative_v missing"):
         fit.fit(tmp_path, FDRIVE)
 
 
@@ -228,4 +255,4 @@ def test_records_on_other_frequencies_fail(tmp_path):
 def test_deck_error_fails(tmp_path):
     (tmp_path / "broken.sp").write_text("broken deck\nr1 a 0 1k\nq1 a b\n.op\n.end\n")
     with pytest.raises(MeasureError):
-        fit.run_deck(tmp_path, "broken")
+        run_deck(tmp_path, "broken")

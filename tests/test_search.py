@@ -7,7 +7,7 @@ import pytest
 from measure import MeasureError
 from measure.finder import (KICK, SCHEDULE, SLOW, WAIT, check_count, readout_end_ns, record_edges, schedule_deck,
                             sensor_card)
-from measure.search import (decay_time, figures, last_periods, largest, period_mean, quadrature_error,
+from model.search import (decay_time, figures, last_periods, largest, period_mean, quadrature_error,
                             ring_amplitudes, ring_at, row_limit, same_edges, valid_after)
 from test_finder import schedule_of
 from test_measure import CASES, run

@@ -27,9 +27,15 @@ xdut vdd 0 iref vcm clk inp inn outp outn demp demn dut
 .nodeset v(inp)=1.1 v(inn)=1.1 v(outp)=1.1 v(outn)=1.1
 
 .control
-save v(inp) v(inn) v(outp) v(outn)
+save v(inp) v(inn) v(outp) v(outn) v(demp) v(demn)
 op
 tran 10n 6u 0 20n
+meas tran outp_max max v(outp)
+meas tran outn_max max v(outn)
+meas tran outp_min min v(outp)
+meas tran outn_min min v(outn)
+meas tran demp_max max v(demp)
+meas tran demn_max max v(demn)
 let last = length(time) - 1
 let separation = abs(v(inp)[last] - v(inn)[last])
 let outp = v(outp)[last]
@@ -37,5 +43,11 @@ let outn = v(outn)[last]
 echo "separation_v = $&separation" > kick.values
 echo "outp_v = $&outp" >> kick.values
 echo "outn_v = $&outn" >> kick.values
+echo "outp_max_v = $&outp_max" >> kick.values
+echo "outn_max_v = $&outn_max" >> kick.values
+echo "outp_min_v = $&outp_min" >> kick.values
+echo "outn_min_v = $&outn_min" >> kick.values
+echo "demp_max_v = $&demp_max" >> kick.values
+echo "demn_max_v = $&demn_max" >> kick.values
 .endc
 .end

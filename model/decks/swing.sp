@@ -1,4 +1,4 @@
-Rhimex model fit: largest output current of the core, outputs held at vcm
+Rhimex model fit: largest output current of the core with its outputs held at vcm, and its output range
 .include header.spice
 .include cells.spice
 
@@ -15,9 +15,18 @@ voutn outn 0 1.1
 vfbp fbp 0 1.1
 vfbn fbn 0 1.1
 
+* FREE OUTPUTS
+* A second core on the same inputs, each drain joined to its feedback net as in the channel,
+* runs out to the ends of its output range. It has its own reference current.
+ireffree vdd reffree dc 1u
+xbiasfree vdd 0 reffree vbnfree vbpfree vcnfree vcpfree bias
+xcorefree vdd 0 inp inn freep freen freep freen vcm vbnfree vbpfree vcnfree vcpfree core
+
 * 0.5 V across the inputs steers the weak-inversion pair fully.
 vinp inp 0 1.35
 vinn inn 0 0.85
+
+.nodeset v(freep)=1.1 v(freen)=1.1
 
 .control
 op
@@ -25,6 +34,10 @@ let ip = i(voutp)
 let in = i(voutn)
 echo "ip_positive_a = $&ip" > swing.values
 echo "in_positive_a = $&in" >> swing.values
+let freep = v(freep)
+let freen = v(freen)
+echo "freep_positive_v = $&freep" >> swing.values
+echo "freen_positive_v = $&freen" >> swing.values
 alter vinp dc = 0.85
 alter vinn dc = 1.35
 op
@@ -32,5 +45,9 @@ let ip = i(voutp)
 let in = i(voutn)
 echo "ip_negative_a = $&ip" >> swing.values
 echo "in_negative_a = $&in" >> swing.values
+let freep = v(freep)
+let freen = v(freen)
+echo "freep_negative_v = $&freep" >> swing.values
+echo "freen_negative_v = $&freen" >> swing.values
 .endc
 .end

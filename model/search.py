@@ -9,6 +9,7 @@ import numpy as np
 
 from measure import MeasureError, finder, post, runs
 from measure.files import finite_number, read_wave
+from measure.spice import run_deck
 from model import bench, fit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -160,7 +161,7 @@ def readout(folder, setup, schedule, resonance, offset, end_ns):
     (folder / "channel_fit.spice").write_text(setup.card)
     (folder / "case.spice").write_text(finder.sensor_card(resonance, 0.0) + f".param offset={offset:g}\n")
     (folder / "schedule.spice").write_text(finder.schedule_deck(schedule, setup.vddl, end_ns))
-    fit.run_deck(folder, DECK)
+    run_deck(folder, DECK)
     return finder.record_edges(folder, setup.vddl)
 
 
