@@ -38,6 +38,12 @@ irefalone vdd irefalone dc 1u
 xbiasalone vdd 0 irefalone vbnalone vbpalone vcnalone vcpalone bias
 xcorealone vdd 0 ap an ap an ap an vcm vbnalone vbpalone vcnalone vcpalone core
 
+* FOLLOWER ALONE
+* A follower held at the amplifier's common mode shows the level at which the channel's
+* followers must sit, so an operating point with a follower off fails the bench.
+vfollowin followin 0 1.1
+xbufalone vdd 0 followin bufalone vbpalone buffer
+
 * LOW-PASS ALONE
 * Noiseless sources at the buffer level hold the inputs of a second demodulator.
 vlowp lowp 0 2.1
@@ -61,6 +67,18 @@ set supply = "$&supply"
 let kelvin = v(temperature) + 273.15
 set kelvin = "$&kelvin"
 
+* OPERATING POINT
+let outp_level = v(outp)
+let outn_level = v(outn)
+let bufp_level = v(bufp)
+let bufn_level = v(bufn)
+let alone_level = v(bufalone)
+echo "outp_level_v = $&outp_level" > frontend.values
+echo "outn_level_v = $&outn_level" >> frontend.values
+echo "bufp_level_v = $&bufp_level" >> frontend.values
+echo "bufn_level_v = $&bufn_level" >> frontend.values
+echo "follower_alone_level_v = $&alone_level" >> frontend.values
+
 * GAIN
 * The demodulator crosses while the sensor current is positive, so the in-phase part of the
 * crossbar input is the part along -j times the plate drive.
@@ -69,7 +87,7 @@ let gain = mag(v(outp) - v(outn))
 let crossbar = v(bufp) - v(bufn)
 let inphase = -imag(crossbar)
 let quadrature = real(crossbar)
-echo "gain_v_per_ff = $&gain" > frontend.values
+echo "gain_v_per_ff = $&gain" >> frontend.values
 echo "crossbar_gain_v_per_ff = $&inphase" >> frontend.values
 echo "crossbar_quadrature_v_per_ff = $&quadrature" >> frontend.values
 

@@ -8,7 +8,25 @@ from measure.noise import fold_factor, input_noise_zf
 from measure.periodic import demodulated_mean
 
 NAMES = ["gain_v_per_ff", "crossbar_gain_v_per_ff", "onoise_v", "en_v", "lowpass_noise_v", "demod_drive_ff"]
+LEVELS = ["outp_level_v", "outn_level_v", "bufp_level_v", "bufn_level_v", "follower_alone_level_v"]
 HARMONIC = re.compile(r"crossbar_noise_v_h(\d+)")
+VCM = 1.1                   # V, the stand-alone follower's input
+LEVEL_TOLERANCE = 0.1       # V, of a follower output against its expected level
+
+
+def follower_errors(path, levels):
+    """Each follower output less its expected level, the stand-alone follower's output moved with the amplifier's.
+
+    A follower held off by a false operating point sits far from that level, so the bench fails there.
+    """
+    errors = {}
+    for side in ("p", "n"):
+        expected = levels["follower_alone_level_v"] + levels[f"out{side}_level_v"] - VCM
+        errors[side] = levels[f"buf{side}_level_v"] - expected
+        if not abs(errors[side]) <= LEVEL_TOLERANCE:
+            raise MeasureError(f"{path}: buf{side} sits at {levels[f'buf{side}_level_v']:.4g} V at the operating "
+                               f"point, {1e3 * errors[side]:.0f} mV from its expected {expected:.4g} V")
+    return errors
 
 
 def demodulated_noise(path, values, demod_gain):
@@ -32,7 +50,8 @@ def main():
     periods = post.options("Gain, input-referred noise and the estimate after the demodulator "
                            "from frontend.values and frontend.wave.", periods=4).periods
     folder = post.folder()
-    values = read_values(folder / "frontend.values", NAMES)
+    values = read_values(folder / "frontend.values", NAMES + LEVELS)
+    errors = follower_errors(folder / "frontend.values", values)
     for name in NAMES:
         if not values[name] > 0:
             raise MeasureError(f"{folder / 'frontend.values'}: {name} = {values[name]} must be above zero")
@@ -53,8 +72,13 @@ def main():
         "noise_carrier_zf": carrier_zf,
         "noise_lowpass_zf": lowpass_zf,
         "noise_demod_zf": np.hypot(carrier_zf, lowpass_zf),
+        "follower_level_p_mv": 1e3 * errors["p"],
+        "follower_level_n_mv": 1e3 * errors["n"],
     }, notes=["noise_demod_zf is an estimate from .noise of the linear front end, folded from the odd "
-              "harmonics at the crossbar input, not a periodic noise analysis"])
+              "harmonics at the crossbar input, not a periodic noise analysis",
+             f"follower_level_p_mv and _n_mv: each follower output at the operating point less the level of a "
+             f"follower held at {VCM} V, moved with the amplifier output; the bench fails beyond "
+             f"{1e3 * LEVEL_TOLERANCE:.0f} mV"])
 
 
 if __name__ == "__main__":

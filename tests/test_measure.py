@@ -65,6 +65,8 @@ def frontend_values(densities=None, **changes):
     densities = densities or {k: 2.3e-7 for k in range(1, 200, 2)}
     values = {"gain_v_per_ff": 2.66e-3, "crossbar_gain_v_per_ff": 1.5e-3, "onoise_v": 4.07e-7, "en_v": 2.5e-8,
               "lowpass_noise_v": 6.1e-8, "demod_drive_ff": 100.0,
+              "outp_level_v": 1.112, "outn_level_v": 1.094, "bufp_level_v": 1.893, "bufn_level_v": 1.846,
+              "follower_alone_level_v": 1.85,
               **{f"crossbar_noise_v_h{k}": density for k, density in densities.items()}}
     values.update(changes)
     return "# frontend bench\n\n" + "".join(f"{name} = {value!r}\n" for name, value in values.items())
@@ -313,8 +315,24 @@ def test_frontend_figures(tmp_path):
         "noise_carrier_zf": carrier,
         "noise_lowpass_zf": lowpass,
         "noise_demod_zf": np.hypot(carrier, lowpass),
+        "follower_level_p_mv": 31.0,
+        "follower_level_n_mv": 2.0,
     }, rel=1e-5)
     assert "# noise_demod_zf is an estimate from .noise" in result.stdout
+
+
+@pytest.mark.parametrize("side, level, message", [
+    ("p", 3.05, "bufp sits at 3.05 V at the operating point, 1188 mV from its expected 1.862 V"),
+    ("n", 1.70, "bufn sits at 1.7 V at the operating point, -144 mV from its expected 1.844 V"),
+])
+def test_frontend_fails_on_a_follower_off_its_level(tmp_path, side, level, message):
+    write_frontend(tmp_path, **{f"buf{side}_level_v": level})
+    assert_fails(run("frontend", tmp_path), message)
+
+
+def test_frontend_follower_level_follows_the_amplifier_output(tmp_path):
+    write_frontend(tmp_path, outp_level_v=1.2, bufp_level_v=1.98)
+    assert figures(run("frontend", tmp_path))["follower_level_p_mv"] == pytest.approx(30.0, rel=1e-6)
 
 
 def test_frontend_fails_on_a_tail_over_one_percent(tmp_path):
@@ -325,7 +343,8 @@ def test_frontend_fails_on_a_tail_over_one_percent(tmp_path):
 @pytest.mark.parametrize("case, message", [
     ("bad.values", "cannot parse"),
     ("nan.values", "not a finite number"),
-    ("missing.values", "crossbar_gain_v_per_ff missing"),
+    ("missing.values", "crossbar_gain_v_per_ff, outp_level_v, outn_level_v, bufp_level_v, bufn_level_v, "
+                       "follower_alone_level_v missing"),
     ("empty.values", "empty"),
     (None, "frontend.values: missing"),
 ])
