@@ -21,13 +21,26 @@ build/osdi/%.osdi: model/%.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
+# USER RUNS
+# One bench at CORNER. --corner judges every row of the bench there, typical-only rows too, so a
+# missed row is listed with its reason and leaves make's status alone. A run that failed, or a
+# row that got no figure, fails the target.
+USER_RUNS := build/user
+define user_run
+	mkdir -p $(USER_RUNS)/$(CORNER)
+	{ signoff sim signoff/rhimex.toml $(1) --corner $(CORNER) $(2) 2> $(USER_RUNS)/$(CORNER)/$(1).err; \
+		echo $$? > $(USER_RUNS)/$(CORNER)/$(1).status; } | tee $(USER_RUNS)/$(CORNER)/$(1).log
+	@cat $(USER_RUNS)/$(CORNER)/$(1).err >&2
+	@python3 -m measure.user --config signoff/rhimex.toml --runs $(USER_RUNS) --corner $(CORNER) --bench $(1)
+endef
+
 # sensor model, whole channel and demodulated output
-bench: $(OSDI)
-	signoff sim signoff/rhimex.toml chain --corner $(CORNER)
+bench: $(OSDI) $(GDS)
+	$(call user_run,chain)
 
 # .noise of the front end in zF/rtHz at fdrive
-noise: $(OSDI)
-	signoff sim signoff/rhimex.toml frontend --corner $(CORNER)
+noise: $(OSDI) $(GDS)
+	$(call user_run,frontend)
 
 # each block drawn by the kit's generators, then the resistor layers that Magic leaves off
 build/gds/%.gds: layout/%.tcl layout/fix_resistors.py
@@ -38,7 +51,7 @@ build/gds/%.gds: layout/%.tcl layout/fix_resistors.py
 
 # a whole find on transistors, the logic and the readout in passes
 finder: $(OSDI) $(GDS)
-	signoff sim signoff/rhimex.toml finder --corner $(CORNER)
+	$(call user_run,finder)
 
 # finds at typical near both ends of the resonance range and at 2.5 T, outside CI
 finder-cases: $(OSDI) $(GDS)
@@ -89,7 +102,7 @@ build/crossings/%.status: $(OSDI) $(GDS)
 
 # channel model fitted from the block runs at CORNER, against the transistors
 model: $(OSDI) $(GDS)
-	signoff sim signoff/rhimex.toml model --corner $(CORNER) --samples 0
+	$(call user_run,model,--samples 0)
 	@cat build/signoff/rhimex.sim.model/spec/model/$(CORNER)/command.log
 
 # demodulated output from 1 fF of C1 - C2 to full scale on the model, three points on the transistors

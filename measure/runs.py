@@ -23,6 +23,7 @@ SIM_HEADING = re.compile(r"^(\S+) (\S+?)( mismatch)?: (.*)$")
 SIM_ROW = re.compile(r"^row (\w+), (met|missed|not measured)(?: on the ([a-z ]+?))?: (.*)$")
 SIM_JUDGED = re.compile(rf"^({NUMBER}) (.*?) ?\(([^()]*)\) at (\S+)(?: sample (\d+); (\d+) values from .*)?$")
 SIM_CLOSING = re.compile(r"^Not a sign-off\. (.+); runs in \S+$")
+SIM_MORE = re.compile(r" and \d+ more$")
 
 
 class RunError(MeasureError):
@@ -366,6 +367,8 @@ def _sim_line(run, line, where):
         else:
             run.failure = body
         return
+    # A long list ends in "and N more", which signoff leaves out of its console line.
+    body = SIM_MORE.sub("", body)
     for entry in body.split(", "):
         if mismatch:
             spread = SIM_SPREAD.match(entry)
