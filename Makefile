@@ -1,7 +1,7 @@
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OSDI := build/osdi/mems.osdi build/osdi/channel.osdi
-GDS := build/gds/core.gds
+GDS := build/gds/core.gds build/gds/buffer.gds
 PICTURES := $(patsubst build/gds/%.gds,doc/%_layout.png,$(GDS))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -9,9 +9,10 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CROSSING_CONFIG := crossings/rhimex.toml
 # ss_bcs_hot and ff_wcs_cold were mended and are corners of signoff/rhimex.toml too
 CROSSING_CORNERS := slow_hot fast_cold fast_low_supply ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
-CROSSING_BENCHES := loop frontend thd startup supply chain
-# longest bench first, so that the three slots end together
-CROSSING_RUNS := $(foreach bench,supply chain thd frontend startup loop,$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(corner)/$(bench).status))
+CROSSING_BENCHES := loop frontend thd startup supply chain finder sequencing
+CROSSING_JOBS ?= 3
+# longest bench first, so that the slots end together
+CROSSING_RUNS := $(foreach bench,finder supply chain sequencing thd frontend startup loop,$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(corner)/$(bench).status))
 
 .PHONY: all bench noise finder finder-cases rtl flow flow-render test crossings crossing-runs layout render model model-sweep datasheet clean
 
@@ -85,7 +86,7 @@ test: $(OSDI) $(GDS)
 # each block's shortest bench at every crossing of the supply, temperature and corner ranges
 crossings: $(OSDI) $(GDS)
 	rm -rf build/crossings
-	$(MAKE) --no-print-directory -j3 crossing-runs
+	$(MAKE) --no-print-directory -j$(CROSSING_JOBS) crossing-runs
 	python3 crossings/table.py --config $(CROSSING_CONFIG) --runs build/crossings \
 		--benches $(CROSSING_BENCHES) --cases $(CROSSING_CORNERS) > build/crossings.rst
 	mv build/crossings.rst doc/crossings.rst

@@ -84,10 +84,11 @@ def render(corners, rows, runs, benches, command):
         "Crossings of the specification's ranges",
         "=======================================",
         "",
-        "Each block's shortest bench is run once at every crossing of the specification's ranges"
-        " (supply 3.0 to 3.6 V, temperature -40 to 85 C, device corners against passive corners)."
-        f" The command is ``make crossings``, which runs ``signoff sim {command['config']} BENCH"
-        " --corner CASE --samples 0`` for every bench and case, at most three at once, and then"
+        "Each block's shortest bench, the transistor find bench and the supply-sequencing bench are"
+        " run once at every crossing of the specification's ranges (supply 3.0 to 3.6 V,"
+        " temperature -40 to 85 C, device corners against passive corners). The command is"
+        f" ``make crossings``, which runs ``signoff sim {command['config']} BENCH --corner CASE"
+        " --samples 0`` for every bench and case, several at once, each on one core, and then"
         " writes this file from the run logs. Each case is one nominal run without mismatch, so a"
         " row that is judged over mismatch samples (psrr) is printed but not judged here.",
         "",
