@@ -73,12 +73,4 @@ xc8 outn outp cap_cmim w=57.7u l=57.7u
 xc9 outp outn cap_cmim w=57.7u l=57.7u
 xc10 outn outp cap_cmim w=57.7u l=57.7u
 
-* WIRE LOADS
-xwstraight straight vss cparasitic c=10f
-xwstraightb straight_b vss cparasitic c=10f
-xwcrossed crossed vss cparasitic c=10f
-xwcrossedb crossed_b vss cparasitic c=10f
-xwfilterp filterp vss cparasitic c=5f
-xwfiltern filtern vss cparasitic c=5f
-
 .ends demod
