@@ -1,7 +1,7 @@
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OSDI := build/osdi/mems.osdi build/osdi/channel.osdi
-GDS := build/gds/core.gds build/gds/buffer.gds
+GDS := build/gds/core.gds build/gds/bias.gds build/gds/buffer.gds build/gds/demod.gds
 PICTURES := $(patsubst build/gds/%.gds,doc/%_layout.png,$(GDS))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
