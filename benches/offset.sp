@@ -19,9 +19,16 @@ vrn rotn 0 dc {rotor} sin({rotor} 0 {fdrive} {6*period} 0 90)
 xchannel vdd 0 iref vcm clk inp inn outp outn demp demn bufp bufn channel
 
 * The input and output common mode is a hint for the operating point at the cold corner.
+* The demodulator's clock nets are hinted at their state with clk low, because without them the
+* extracted demodulator needs ngspice's transient fallback in some mismatch samples.
 .nodeset v(inp)=1.1 v(inn)=1.1 v(outp)=1.1 v(outn)=1.1
 + v(bufp)=2 v(bufn)=2 v(xchannel.xbufp.follower)=2 v(xchannel.xbufn.follower)=2
 + v(xchannel.xdemod.filterp)=2 v(xchannel.xdemod.filtern)=2
++ v(xchannel.xdemod.clock_b)=3.3 v(xchannel.xdemod.straight)=3.3 v(xchannel.xdemod.straight_nor)=3.3
++ v(xchannel.xdemod.straight_late)=3.3 v(xchannel.xdemod.straight_pull)=3.3
++ v(xchannel.xdemod.crossed_b)=3.3 v(xchannel.xdemod.crossed_pull)=3.3 v(xchannel.xdemod.clock)=0
++ v(xchannel.xdemod.straight_b)=0 v(xchannel.xdemod.crossed)=0 v(xchannel.xdemod.crossed_nor)=0
++ v(xchannel.xdemod.crossed_late)=0
 
 .control
 save v(bufp) v(bufn) v(outp) v(outn) v(demp) v(demn) v(fdrive) v(vdd) v(level)

@@ -25,7 +25,15 @@ rcmpen 0 cmp_en 100
 xreadout vdd vddl 0 iref vcm inp inn outp outn demp demn drive drive_en demclk kick_p kick_n cmp_en ring drive_out drive_en_out readout
 
 * The input and output common mode is a hint for the operating point at the cold corner.
+* The demodulator's clock nets are hinted at their state with clk low, because without them the
+* extracted demodulator needs ngspice's transient fallback in some mismatch samples.
 .nodeset v(inp)=1.1 v(inn)=1.1 v(outp)=1.1 v(outn)=1.1
++ v(xreadout.xchannel.xdemod.clock_b)=3.3 v(xreadout.xchannel.xdemod.straight)=3.3
++ v(xreadout.xchannel.xdemod.straight_nor)=3.3 v(xreadout.xchannel.xdemod.straight_late)=3.3
++ v(xreadout.xchannel.xdemod.straight_pull)=3.3 v(xreadout.xchannel.xdemod.crossed_b)=3.3
++ v(xreadout.xchannel.xdemod.crossed_pull)=3.3 v(xreadout.xchannel.xdemod.clock)=0
++ v(xreadout.xchannel.xdemod.straight_b)=0 v(xreadout.xchannel.xdemod.crossed)=0
++ v(xreadout.xchannel.xdemod.crossed_nor)=0 v(xreadout.xchannel.xdemod.crossed_late)=0
 
 .control
 save v(outp) v(outn) i(vdd) v(fdrive)
