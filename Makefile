@@ -136,12 +136,12 @@ MODELS := build/datasheet/model
 CURVE_CORNERS := typical,slow,fast
 JOBS ?= 3
 
-# Both sign-off runs are made afresh, and the generator refuses a report whose inputs have changed since.
+# Every sign-off run is made afresh, and the generator refuses a report whose inputs have changed since.
 # The finder's layout picture is drawn from the flow that the sign-off run made.
-datasheet: $(OSDI) $(GDS)
+datasheet: $(OSDI) $(GDS) $(PICTURES)
 	rm -f $(MODEL_SWEEP)
 	$(MAKE) --no-print-directory $(MODEL_SWEEP)
-	signoff run -j $(JOBS) signoff/core.toml
+	for config in $(filter-out signoff/rhimex.toml,$(CONFIGS)); do signoff run -j $(JOBS) $$config || exit 1; done
 	signoff run -j $(JOBS) signoff/rhimex.toml
 	$(MAKE) --no-print-directory flow-render FLOW_RUN=build/signoff/rhimex
 	signoff sim datasheet/rhimex.toml frontend_sweep loop_sweep --corner $(CURVE_CORNERS) --samples 0 \

@@ -332,10 +332,10 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m datasheet.build",
                                      description="Writes doc/datasheet.rst and its plots from fresh runs.")
     for option, default in [
-            ("config", "signoff/rhimex.toml"), ("run", "build/signoff/rhimex"), ("core", "build/signoff/core"),
+            ("config", "signoff/rhimex.toml"), ("run", "build/signoff/rhimex"), ("blocks", "build/signoff"),
             ("curves", "build/datasheet/curves"), ("model", "build/datasheet/model"),
             ("sweep", "build/signoff/sweep.sim.model_sweep"),
-            ("corners", "typical,slow,fast"), ("layout", "doc/core_layout.png"),
+            ("corners", "typical,slow,fast"), ("pictures", "doc"),
             ("logic-layout", "doc/finder_layout.png"), ("out", "doc"), ("staging", "build/datasheet/staging")]:
         parser.add_argument(f"--{option}", default=default, help=f"default {default}")
     options = parser.parse_args(arguments)
@@ -348,8 +348,10 @@ def main(arguments=None):
 def write(options):
     # SIGN-OFF RUNS
     config = runs.configuration(options.config)
-    report, core = runs.read_report(options.run), runs.read_report(options.core)
-    for found in (report, core):
+    drawn = sorted(cell["name"] for cell in config.cells if "layout" in cell)
+    report = runs.read_report(options.run)
+    blocks = {name: runs.read_report(Path(options.blocks) / name) for name in drawn}
+    for found in (report, *blocks.values()):
         runs.check_fresh(found)
         if found.verdict not in ("PASS", "OPEN"):
             raise MeasureError(f"{found.path}: verdict {found.verdict}, but the datasheet needs a run that "
@@ -363,14 +365,16 @@ def write(options):
     # DESIGN
     cells = subcircuits()
     rtl_ports, parameters, periods = finder_rtl()
-    drawn = {cell["name"] for cell in config.cells if "layout" in cell}
-    if drawn != {"core"}:
-        raise MeasureError(f"{options.config}: drawn blocks {', '.join(sorted(drawn))}, but the area table "
-                           "takes a layout's area for the core alone")
     leaves = {name for name, (_, devices) in cells.items()
-              if name != "core" and devices and all(model in DEVICES | WIRING for model, _ in devices)}
-    areas = [(name, count, device_area(cells, name))
-             for name, count in instances(cells, "readout", leaves | {"core"}).items() if name != "core"]
+              if name not in drawn and devices and all(model in DEVICES | WIRING for model, _ in devices)}
+    counts = instances(cells, "readout", leaves | set(drawn))
+    if missing := [name for name in drawn if name not in counts]:
+        raise MeasureError(f"the readout holds no instance of the drawn {', '.join(missing)}")
+    layouts = [{"name": name, "count": counts[name], "report": blocks[name],
+                "area": blocks[name].figures[f"{name}.area_um2"], "wiring": blocks[name].figures[f"{name}.wiring_fF"],
+                "drc": runs.item(blocks[name], "drc", name)["text"], "lvs": runs.item(blocks[name], "lvs", name)["text"],
+                "picture": picture(Path(options.pictures) / f"{name}_layout.png").name} for name in drawn]
+    areas = [(name, count, device_area(cells, name)) for name, count in counts.items() if name not in drawn]
 
     # FIGURES OF THE BENCHES
     # The template reads them by name, and a figure that a bench did not print fails there.
@@ -385,7 +389,7 @@ def write(options):
         "thd": gather(options.run, "thd", corners),
         "finder": gather(options.run, "finder", by_name["finder"].spec.get("corners", corners)),
         "flow": gather(options.run, "finder_flow", ["typical"])["typical"],
-        "search": gather(options.run, "finder_search", ["typical"])["typical"],
+        "search": gather(options.run, "finder_search", by_name["finder_search_residual"].spec.get("corners", corners)),
         "fits": gather(options.model, "model", curve_corners),
         "sweep": runs.figures(options.sweep, "model_sweep", "typical"),
     }
@@ -400,7 +404,7 @@ def write(options):
                                f"{level_label(levels['signoff'])}")
     run_of = {
         "signoff": f"signoff run {options.config}",
-        "core": "signoff run signoff/core.toml",
+        **{name: f"signoff run signoff/{name}.toml" for name in drawn},
         "curves": f"signoff sim datasheet/rhimex.toml frontend_sweep loop_sweep --corner {options.corners} --samples 0",
         "model": f"signoff sim signoff/rhimex.toml model --corner {options.corners} --samples 0",
         "sweep": "signoff sim model/sweep.toml model_sweep --corner typical --samples 0",
@@ -449,14 +453,13 @@ def write(options):
     text = render({
         **bench_figures, "generator": GENERATOR, "revision": revision, "runs": run_of, "config": config,
         "typical": typical, "fdrive": fdrive, "corners": corners, "curve_corners": curve_corners, "report": report,
-        "core": core, "results": [(row, cells_of(row, corners)) for row in rows], "rows": by_name,
+        "layouts": layouts, "results": [(row, cells_of(row, corners)) for row in rows], "rows": by_name,
         "sweep_last": sweep_last, "transistor_points": points, "margins": margins,
         "areas": areas, "pins": pins(cells, rtl_ports), "diagrams": diagrams(), "parameters": parameters,
         "periods": periods, "reference_hz": REFERENCE_HZ,
         "levels": {name: level_label(level) for name, level in levels.items()},
         "plots": {name: path.name for name, path in plots.items()},
-        "layout": picture(options.layout).name, "logic_layout": picture(options.logic_layout).name,
-        "drc": runs.item(core, "drc", "core")["text"], "lvs": runs.item(core, "lvs", "core")["text"],
+        "logic_layout": picture(options.logic_layout).name,
     })
     (staging / "datasheet.rst").write_text(text)
     out.mkdir(parents=True, exist_ok=True)
