@@ -500,3 +500,70 @@ Flow of the finder logic
 - OpenROAD 26Q2 refuses report_power -highest_power_instances. The bench uses -instances.
 - A `make -n` of a target that runs the flow passed -n through signoff to the flow's own make,
   which stopped midway. flow/run.sh drops the calling make's flags.
+
+Model outputs beyond the supply during a kick
+---------------------------------------------
+
+The channel model's OTA current was limited to imax, but its outputs were not limited. During
+the kick of a product-window find they reached about +7 V and -5 V, and the demodulated node about
+8 V, where the transistors stay between the rails. Each model output now meets a steep smooth limit
+(a softplus knee 20 mV wide into 0.1 mS) at the core's output range, fitted at the corner from a
+second core whose drains are free and which has 0.5 V across its inputs. At typical the range is
+0.018 to 3.179 V, and during the model bench's kick the model's outputs stay within 0.01 to 2.21 V
+against 0.01 to 3.24 V on the transistors. The model's ideal CMFB still holds the common mode at
+vcm, so the high output stops short of the transistors'. The stator separation of the kick came
+to 1.080 V on the model against 1.076 V on the transistors (1.02 V before), and model_agreement
+moved from +0.22 to +0.20 %.
+
+Follower gain bench with a held low-pass
+----------------------------------------
+
+The follower's own row first loaded it with the band limit and 75 kOhm of rppd to a held node, as
+the front-end bench's .ac does, and read 0.596 in phase against the 0.785 that the channel's gain
+budget asks. A clocked run of both followers and the demodulator gave 0.884 of 2/pi at typical.
+With the crossbar switching, the demodulated output comes back through the crossbar and cancels
+8/pi^2 of the fundamental current in the rppd. The bench now drives the far end of the rppd with
+0.8106 of the output about its held level and leaves out the returned harmonics, so it reads a
+little low (0.827 against 0.884 at typical).
+
+Labels moved onto contacts
+--------------------------
+
+Magic moved a port label placed at a via or contact point onto the cut layer, where the extracted
+netlist lost the port (vss on the substrate tap of the follower, follower on a via2, several bias
+ports). Every label is now placed on bare metal beside the vias.
+
+Drawn bias generator
+--------------------
+
+- Splitting the w=2u vbp diode into two w=1u units made the w=2u follower source unit mirror 3.7 %
+  less at the slow corner (0.490 uA, under the 0.5 uA that the band limit needs), because a
+  narrow reference does not mirror exactly into a wider device. xm4 stays one w=2u device, the
+  size of the followers' own units.
+- The NMOS mirror is now drawn in units of w=0.5u l=4u, so xm2 mirrors exactly half of xm1,
+  about 3.4 % more than the single w=1u device did beside a w=2u one. Every bias current rises
+  with it, and the channel's supply current at typical went from 18.90 to 19.48 uA, inside the
+  20 uA budget.
+- The vdd rail, placed for w=1u devices, overlapped the top gate bar of the w=2u diode and
+  shorted vbp to vdd in LVS. The rail moved up to 4.3 um above the row.
+
+Drawn demodulator
+-----------------
+
+- The kit's cap_cmim generator capped every plate at 30 um without a warning. The script passes
+  wmax and lmax of 75 um, inside the kit's 5625 um2 a plate.
+- An rppd head has only 0.16 um of Metal1, too little for a via, so the head's Metal1 is extended
+  outward. Stripes of w=0.3 and 0.5 um broke M1.d and V1.c1 and take a 0.43 by 0.21 um pad. At
+  the l=0.4 um PMOS pitch the drops broke M2.b, M3.b and M4.b, so each stripe steps 0.45 um
+  outward on Metal2 with an end cap for M2.c1.
+- With the clock logic beside the crossbar under the inp and inn bottom plates, the clock
+  coupled unequally into the two plates (2.55 against 0.87 fF from one phase). Under the
+  band-limit plates to ground, which screen it, every clock net couples into inp and inn, and
+  into filterp and filtern, within 0.11 fF.
+- In the channel, the front-end bench's operating point failed with the extracted demodulator:
+  gmin and source stepping both failed, ngspice fell back to a transient operating point, and
+  the bench's 1 F hold capacitors then left the followers off (bufp at 0.23 V). The front-end
+  bench's follower-level check stopped the run. The series node between the off PMOS pull-ups of
+  a NOR gate has no DC path, and the extracted coupling capacitances left it undefined. rshunt
+  of 1 TOhm on every node (the configuration's [spice] options) mends it and leaves the
+  schematic's figures unchanged to four digits.
