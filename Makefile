@@ -64,11 +64,13 @@ rtl:
 	sh benches/rtl.sh finder_reset
 	sh benches/logic_count.sh
 
-# DRC, LVS and extraction, then the loop and front end on the extracted core
+# DRC, LVS and extraction of every drawn block, then the loop and front end on the extracted blocks
+DRAWN := $(patsubst build/gds/%.gds,%,$(GDS))
 layout: $(OSDI) $(GDS)
-	signoff run signoff/core.toml
-	@python3 -c "import json; f = json.load(open('build/signoff/core/report.json'))['figures']; \
-		print('core area %.0f um2, extracted wiring %.1f fF' % (f['core.area_um2'], f['core.wiring_fF']))"
+	for block in $(DRAWN); do signoff run signoff/$$block.toml || exit 1; done
+	@for block in $(DRAWN); do python3 -c "import json, sys; name = sys.argv[1]; \
+		f = json.load(open(f'build/signoff/{name}/report.json'))['figures']; \
+		print('%s area %.0f um2, extracted wiring %.1f fF' % (name, f[name + '.area_um2'], f[name + '.wiring_fF']))" $$block; done
 	signoff sim signoff/rhimex.toml loop --corner typical
 	signoff sim signoff/rhimex.toml frontend --corner typical
 

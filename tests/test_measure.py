@@ -43,7 +43,8 @@ def run(module, folder, *arguments):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_FDRIVE="28300.0",
                        SIGNOFF_CORNER="typical", SIGNOFF_VDD="3.3", SIGNOFF_TEMP="27",
                        OPENBLAS_NUM_THREADS="1")  # quicker start-up
-    return subprocess.run([sys.executable, "-m", f"measure.{module}", *arguments], cwd=ROOT, env=environment,
+    name = module if "." in module else f"measure.{module}"
+    return subprocess.run([sys.executable, "-m", name, *arguments], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=60)
 
 

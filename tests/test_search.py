@@ -201,13 +201,13 @@ def test_check_count_returns_the_end_of_the_count():
 # BENCH COMMAND
 
 def test_bench_fails_without_its_corner(tmp_path):
-    result = run("search", tmp_path)
+    result = run("model.search", tmp_path)
     assert result.returncode != 0
     assert "SIGNOFF_HEADER" in result.stderr
     assert not list(tmp_path.iterdir())
 
 
 def test_bench_refuses_an_argument(tmp_path):
-    result = run("search", tmp_path, "--window", "64")
+    result = run("model.search", tmp_path, "--window", "64")
     assert result.returncode != 0
     assert not list(tmp_path.iterdir())
