@@ -44,7 +44,7 @@ noise: $(OSDI) $(GDS)
 	$(call user_run,frontend)
 
 # each block drawn by the kit's generators, then the resistor layers that Magic leaves off
-build/gds/%.gds: layout/%.tcl layout/fix_resistors.py
+build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/fix_resistors.py
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
 	test -s $@

@@ -1,55 +1,14 @@
-set out build/gds/bias.gds
-file mkdir [file dirname $out]
-
-drc off
-load bias -silent
-box 0 0 0 0
-
-# DRAWING HELPERS
-proc f {value} { return [format %.3f $value] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [f [expr {min($x1, $x2)}]]um [f [expr {min($y1, $y2)}]]um \
-        [f [expr {max($x1, $x2)}]]um [f [expr {max($y1, $y2)}]]um
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# Vias are painted 10 nm larger than their cut, which Magic trims back.
-proc via {layer x y} { square $layer $x $y 0.2 }
-
-proc vwire {layer x y1 y2} {
-    rect $layer [expr {$x - 0.1}] [expr {min($y1, $y2) - 0.15}] [expr {$x + 0.1}] [expr {max($y1, $y2) + 0.15}]
-}
+source [file join [file dirname [info script]] draw.tcl]
+begin bias
 
 # TRACKS
 # One Metal3 track a net between the rows. NMOS terminals rise to it on Metal2, PMOS
 # terminals drop to it on Metal4, so risers of the two rows never meet.
 set trackorder {iref vcp vbn vcn vbp}
-set track_y0 2.0
-set track_pitch 0.8
-set i 0
-foreach name $trackorder {
-    set track($name) [expr {$track_y0 + $i * $track_pitch}]
-    set reach($name) {}
-    incr i
-}
-set prow_bottom [expr {$track_y0 + ($i - 1) * $track_pitch + 2.4}]
-
-proc rise_m2 {net x y} {
-    global track reach
-    via via1 $x $y
-    vwire m2 $x $y $track($net)
-    via via2 $x $track($net)
-    lappend reach($net) $x
-}
+set prow_bottom [expr {[tracks $trackorder 2.0 0.8] + 2.4}]
 
 proc drop_m4 {net x y} {
-    global track reach
+    global track
     via via1 $x $y
     via via2 $x $y
     via via3 $x $y
@@ -57,13 +16,7 @@ proc drop_m4 {net x y} {
     rect m3 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.65}]
     vwire m4 $x $y $track($net)
     via via3 $x $track($net)
-    lappend reach($net) $x
-}
-
-proc to_rail {x y rail} {
-    via via1 $x $y
-    vwire m2 $x $y $rail
-    via via1 $x $rail
+    land $net $x
 }
 
 # MOS DEVICES
@@ -86,28 +39,15 @@ proc mos {name type cx cy w l} {
 # Connect the drain (d), source (s) or gate (g) of a device to a net, toward the channel
 # or its rail.
 proc hook {name terminal net} {
-    global dev rail
+    global dev
     lassign $dev($name) type cx cy w l
     set half_pitch [expr {($l + 0.38) / 2.0}]
-    set toward_channel [expr {$net ne "vss" && $net ne "vdd"}]
     switch $terminal {
         d { set x [expr {$cx - $half_pitch}]; set arm [expr {$w / 2.0 - 0.25}] }
         s { set x [expr {$cx + $half_pitch}]; set arm [expr {$w / 2.0 - 0.25}] }
         g { set x $cx; set arm [expr {$w / 2.0 + 0.22}] }
     }
-    set up [expr {($type eq "hv_nmos") == $toward_channel}]
-    set y [expr {$up ? $cy + $arm : $cy - $arm}]
-    # Gate bars are 0.16 um tall, too narrow to enclose a via.
-    if {$terminal eq "g"} {
-        rect m1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
-    }
-    if {!$toward_channel} {
-        to_rail $x $y $rail($net)
-    } elseif {$type eq "hv_nmos"} {
-        rise_m2 $net $x $y
-    } else {
-        drop_m4 $net $x $y
-    }
+    connect $type $terminal $net $x $cy $arm
 }
 
 # Close the 0.21 um gap between the drain stripe and the gate bar on the channel side.
@@ -119,23 +59,10 @@ proc diode {name} {
     rect m1 [expr {$x - 0.13}] [expr {$edge - 0.3}] [expr {$x + 0.13}] [expr {$edge + 0.3}]
 }
 
-# Tie the guard ring to its rail at both corners away from the channel, with stubs under
-# 0.3 um so that the ring does not count as a wide line next to the gate bar.
 proc ring_to_rail {name} {
-    global dev rail
+    global dev
     lassign $dev($name) type cx cy w l
-    set hx [expr {($l + 0.38) / 2.0 + 0.51}]
-    set hy [expr {$w / 2.0 + 0.51}]
-    if {$type eq "hv_nmos"} {
-        set y [expr {$cy - $hy}]
-        set end $rail(vss)
-    } else {
-        set y [expr {$cy + $hy}]
-        set end $rail(vdd)
-    }
-    foreach x [list [expr {$cx - $hx}] [expr {$cx + $hx}]] {
-        rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $end
-    }
+    ring_ties $type $cx $cy $w [expr {$l + 0.38}]
 }
 
 proc width_of {l} { return [expr {$l + 1.56}] }
@@ -218,28 +145,17 @@ rect m1 $n_left [expr {$rail(vss) - 0.5}] $n_right [expr {$rail(vss) + 0.5}]
 rect m1 $p_left [expr {$rail(vdd) - 0.5}] $p_right [expr {$rail(vdd) + 0.5}]
 
 foreach name $trackorder {
-    set xs [lsort -real $reach($name)]
+    set xs [lsort -real $reach($name,0)]
     set y $track($name)
     rect m3 [expr {[lindex $xs 0] - 0.25}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.25}] [expr {$y + 0.15}]
-}
-
-# PORTS
-proc port_label {net index layer x y} {
-    box [f $x]um [f $y]um [f $x]um [f $y]um
-    label $net c $layer
-    port make $index
 }
 
 port_label vdd 1 m1 [expr {$p_left + 0.25}] $rail(vdd)
 port_label vss 2 m1 [expr {$n_left + 0.25}] $rail(vss)
 set index 3
 foreach net {iref vbn vbp vcn vcp} {
-    port_label $net $index m3 [expr {[lindex [lsort -real $reach($net)] 0] - 0.18}] $track($net)
+    port_label $net $index m3 [expr {[lindex [lsort -real $reach($net,0)] 0] - 0.18}] $track($net)
     incr index
 }
 
-# OUTPUT
-select top cell
-puts "bias: [box values] um"
-gds write $out
-quit -noprompt
+finish bias

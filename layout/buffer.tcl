@@ -1,57 +1,8 @@
-set out build/gds/buffer.gds
-file mkdir [file dirname $out]
-
-drc off
-load buffer -silent
-box 0 0 0 0
-
-# DRAWING HELPERS
-proc f {value} { return [format %.3f $value] }
-
-proc rect {layer x1 y1 x2 y2} {
-    set xa [expr {min($x1, $x2)}]
-    set xb [expr {max($x1, $x2)}]
-    set ya [expr {min($y1, $y2)}]
-    set yb [expr {max($y1, $y2)}]
-    box [f $xa]um [f $ya]um [f $xb]um [f $yb]um
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# Vias are painted 10 nm larger than their cut, which Magic trims back.
-proc via {layer x y} { square $layer $x $y 0.2 }
-
-# Wires of width 0.2 with 50 nm end caps over the vias at both ends
-proc vwire {layer x y1 y2} {
-    rect $layer [expr {$x - 0.1}] [expr {min($y1, $y2) - 0.15}] [expr {$x + 0.1}] [expr {max($y1, $y2) + 0.15}]
-}
+source [file join [file dirname [info script]] draw.tcl]
+begin buffer
 
 proc hwire {layer y x1 x2} {
     rect $layer [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.1}] [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.1}]
-}
-
-# Place a generated cell with its bounding box centred on (cx, cy).
-proc place {name gencell cx cy turn args} {
-    box 0 0 0 0
-    magic::gencell sg13g2::$gencell $name {*}$args doports 0
-    select cell $name
-    if {$turn} { rotate 90 }
-    set b [box values]
-    set hw [expr {([lindex $b 2] - [lindex $b 0]) / 2.0}]
-    set hh [expr {([lindex $b 3] - [lindex $b 1]) / 2.0}]
-    move to [f [expr {$cx - $hw}]]um [f [expr {$cy - $hh}]]um
-    select clear
-}
-
-# Stripe to a Metal2 riser that ends on a Metal1 rail or a Metal3 track
-proc to_rail {x y rail} {
-    via via1 $x $y
-    vwire m2 $x $y $rail
-    via via1 $x $rail
 }
 
 proc to_track {x y track} {
@@ -75,8 +26,10 @@ set rail_vss -6.0
 # of the units. Turned, its fingers run along x: the source stripe in the middle, the drain
 # stripes at +-1.38 and the joined gate bars at x = +-7.72.
 set follower_x 0.0
-place xin sg13_hv_pmos $follower_x $row_y 1 w 15 l 1 nf 2 guard 1 conn_gates 1 \
+set turn 1
+place xin sg13_hv_pmos $follower_x $row_y w 15 l 1 nf 2 guard 1 conn_gates 1 \
     viasrc 0 viadrn 0 viagate 0
+set turn 0
 
 # drain stripes to vss, source stripe to the follower track
 set drain_x [expr {$follower_x - 3.0}]
@@ -104,7 +57,7 @@ hwire m2 $row_y $in_x $gate_x
 # net. The dummies' gates close onto the end stripes, so every terminal is on vdd and LVS
 # drops them.
 set units_x [expr {$follower_x + 29.6}]
-place xsrc sg13_hv_pmos $units_x $row_y 0 w 2 l 4 nf 8 guard 1 conn_gates 0 \
+place xsrc sg13_hv_pmos $units_x $row_y w 2 l 4 nf 8 guard 1 conn_gates 0 \
     viasrc 0 viadrn 0 viagate 0
 set pitch 4.38
 set x0 [expr {$units_x - 4 * $pitch}]
@@ -171,13 +124,6 @@ rect hvpsubdiff [expr {$left + 0.2}] [expr {$rail_vss - 0.22}] [expr {$right - 0
 rect hvpsc [expr {$left + 0.3}] [expr {$rail_vss - 0.1}] [expr {$right - 0.3}] [expr {$rail_vss + 0.1}]
 rect m3 [expr {$corner_x - 0.25}] [expr {$track_follower - 0.15}] [expr {$x0 + 6 * $pitch + 0.25}] [expr {$track_follower + 0.15}]
 
-# PORTS
-proc port_label {net index layer x y} {
-    box [f $x]um [f $y]um [f $x]um [f $y]um
-    label $net c $layer
-    port make $index
-}
-
 port_label vdd 1 m1 [expr {$units_x - 17.0}] $rail_vdd
 port_label vss 2 m1 [expr {$left + 0.1}] $rail_vss
 port_label in 3 m2 $in_x $row_y
@@ -189,8 +135,4 @@ set x [expr {$units_x + 2.19}]
 box [f $x]um [f $track_follower]um [f $x]um [f $track_follower]um
 label follower c m3
 
-# OUTPUT
-select top cell
-puts "buffer: [box values] um"
-gds write $out
-quit -noprompt
+finish buffer

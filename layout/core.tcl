@@ -1,60 +1,10 @@
-set out build/gds/core.gds
-file mkdir [file dirname $out]
-
-drc off
-load core -silent
-box 0 0 0 0
+source [file join [file dirname [info script]] draw.tcl]
+begin core
 
 # DRAWING HELPERS
 # The p half is drawn left of x = 0. The n half is drawn by the same lines with flip set,
 # which mirrors every shape and every generated cell about that axis.
 set flip 0
-
-proc f {value} { return [format %.3f $value] }
-
-proc X {x} {
-    global flip
-    return [expr {$flip ? -$x : $x}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    set x1 [X $x1]
-    set x2 [X $x2]
-    set xa [expr {min($x1, $x2)}]
-    set xb [expr {max($x1, $x2)}]
-    set ya [expr {min($y1, $y2)}]
-    set yb [expr {max($y1, $y2)}]
-    box [f $xa]um [f $ya]um [f $xb]um [f $yb]um
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# Vias are painted 10 nm larger than their cut, which Magic trims back.
-proc via {layer x y} { square $layer $x $y 0.2 }
-
-# Vertical wire of width 0.2 with 50 nm end caps over the vias at both ends
-proc vwire {layer x y1 y2} {
-    set ya [expr {min($y1, $y2) - 0.15}]
-    set yb [expr {max($y1, $y2) + 0.15}]
-    rect $layer [expr {$x - 0.1}] $ya [expr {$x + 0.1}] $yb
-}
-
-proc place {name gencell cx cy args} {
-    global flip
-    box 0 0 0 0
-    magic::gencell sg13g2::$gencell $name {*}$args doports 0
-    select cell $name
-    if {$flip} { sideways }
-    set b [box values]
-    set hw [expr {([lindex $b 2] - [lindex $b 0]) / 2.0}]
-    set hh [expr {([lindex $b 3] - [lindex $b 1]) / 2.0}]
-    move to [f [expr {[X $cx] - $hw}]]um [f [expr {$cy - $hh}]]um
-    select clear
-}
 
 # TRACKS
 # Every net between the rows runs on a Metal3 track in the channel. NMOS terminals rise to
@@ -70,37 +20,8 @@ array set twin {
     inp inn inn inp outp outn outn outp fbp fbn fbn fbp
     foldp foldn foldn foldp sinkp sinkn sinkn sinkp sp sn sn sp rp rn rn rp
 }
-set track_y0 1.6
-set track_pitch 0.8
-set i 0
-foreach name $trackorder {
-    set track($name) [expr {$track_y0 + $i * $track_pitch}]
-    set reach($name,0) {}
-    set reach($name,1) {}
-    incr i
-}
-set channel_top [expr {$track_y0 + ($i - 1) * $track_pitch}]
+set channel_top [tracks $trackorder 1.6 0.8]
 set prow_bottom [expr {$channel_top + 2.4}]
-
-proc slot {net} {
-    global flip twin
-    if {$flip && [info exists twin($net)]} { return $twin($net) }
-    return $net
-}
-
-proc land {name x} {
-    global reach flip
-    lappend reach($name,$flip) [X $x]
-}
-
-proc rise_m2 {net x y} {
-    global track
-    set name [slot $net]
-    via via1 $x $y
-    vwire m2 $x $y $track($name)
-    via via2 $x $track($name)
-    land $name $x
-}
 
 proc drop_m4 {net x y} {
     global track
@@ -121,12 +42,6 @@ proc m4_to_track {net x y} {
     vwire m4 $x $y $track($name)
     via via3 $x $track($name)
     land $name $x
-}
-
-proc to_rail {x y rail} {
-    via via1 $x $y
-    vwire m2 $x $y $rail
-    via via1 $x $rail
 }
 
 # MOS DEVICES
@@ -152,9 +67,7 @@ proc geometry {name} {
 
 # Connect stripe k (or "g" for the gate) of a device to a net, toward the channel or its rail.
 proc hook {name terminal net} {
-    global rail
     lassign [geometry $name] type cx cy w nf pitch x0
-    set toward_channel [expr {$net ne "vss" && $net ne "vdd"}]
     if {$terminal eq "g"} {
         set x [expr {$x0 + $pitch / 2.0}]
         set arm [expr {$w / 2.0 + 0.22}]
@@ -162,19 +75,7 @@ proc hook {name terminal net} {
         set x [expr {$x0 + $terminal * $pitch}]
         set arm [expr {$w / 2.0 - 0.25}]
     }
-    set up [expr {($type eq "hv_nmos") == $toward_channel}]
-    set y [expr {$up ? $cy + $arm : $cy - $arm}]
-    # Gate bars are 0.16 um tall, too narrow to enclose a via.
-    if {$terminal eq "g"} {
-        rect m1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
-    }
-    if {!$toward_channel} {
-        to_rail $x $y $rail($net)
-    } elseif {$type eq "hv_nmos"} {
-        rise_m2 $net $x $y
-    } else {
-        drop_m4 $net $x $y
-    }
+    connect $type $terminal $net $x $cy $arm
 }
 
 proc drains {name net} {
@@ -187,23 +88,9 @@ proc sources {name net} {
     for {set k 1} {$k <= $nf} {incr k 2} { hook $name $k $net }
 }
 
-# Tie the guard ring to its rail at both corners on the side away from the channel. The
-# stubs stay under 0.3 um so that the ring does not count as a wide line next to the gate bar.
 proc ring_to_rail {name} {
-    global rail
     lassign [geometry $name] type cx cy w nf pitch x0
-    set hx [expr {$nf * $pitch / 2.0 + 0.51}]
-    set hy [expr {$w / 2.0 + 0.51}]
-    if {$type eq "hv_nmos"} {
-        set y [expr {$cy - $hy}]
-        set end $rail(vss)
-    } else {
-        set y [expr {$cy + $hy}]
-        set end $rail(vdd)
-    }
-    foreach x [list [expr {$cx - $hx}] [expr {$cx + $hx}]] {
-        rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $end
-    }
+    ring_ties $type $cx $cy $w [expr {$nf * $pitch}]
 }
 
 # Take a PMOS well to its own net from the ring corner on the channel side.
@@ -394,27 +281,9 @@ foreach {flip source fold cascode output pair_in pair_ref tail_in tail_ref sense
 set flip 0
 
 # CROSSINGS ON THE AXIS
-# The upper track's net zigzags down to the lower track of the n half on Metal3, and the
-# other net passes under it on Metal2. The two halves differ only here and in the diode
-# column. The two crossings are kept six tracks apart, and the input crossing has tail
-# below and vcm above, so its unmatched wiring faces no supply-coupled net.
-proc cross {upper lower} {
-    global track flip
-    set yu $track($upper)
-    set yl $track($lower)
-    set c 1.0
-    rect m3 -0.15 [expr {$yl - 0.15}] 0.15 [expr {$yu + 0.15}]
-    land $upper 0
-    via via2 [expr {-$c}] $yl
-    land $lower [expr {-$c}]
-    vwire m2 [expr {-$c}] $yl $yu
-    rect m2 [expr {-$c - 0.1}] [expr {$yu - 0.1}] [expr {$c + 0.15}] [expr {$yu + 0.1}]
-    via via2 $c $yu
-    set flip 1
-    land $lower 0
-    land $upper [expr {-$c}]
-    set flip 0
-}
+# The two halves differ only here and in the diode column. The two crossings are kept six
+# tracks apart, and the input crossing has tail below and vcm above, so its unmatched wiring
+# faces no supply-coupled net.
 set crossed {foldp foldn inp inn}
 cross foldp foldn
 cross inp inn
@@ -488,36 +357,7 @@ set flip 0
 rect m1 [expr {-$nrow_edge}] [expr {$rail(vss) - 0.5}] $nrow_edge [expr {$rail(vss) + 0.5}]
 rect m1 [expr {-$prow_edge}] [expr {$rail(vdd) - 0.5}] $prow_edge [expr {$rail(vdd) + 0.5}]
 
-proc span {xs} {
-    set xs [lsort -real $xs]
-    return [list [lindex $xs 0] [lindex $xs end]]
-}
-
-foreach name $trackorder {
-    set y $track($name)
-    if {[lsearch $shared $name] >= 0} {
-        set xs [concat $reach($name,0) $reach($name,1)]
-        if {[llength $xs] == 0} { error "track $name has no riser" }
-        set reach_max 0
-        foreach x $xs { set reach_max [expr {max($reach_max, abs($x))}] }
-        rect m3 [expr {-$reach_max - 0.25}] [expr {$y - 0.15}] [expr {$reach_max + 0.25}] [expr {$y + 0.15}]
-        continue
-    }
-    lassign [span $reach($name,0)] pa pb
-    lassign [span $reach($name,1)] na nb
-    if {$pa eq "" || $na eq ""} { error "track $name is missing a half" }
-    set inner [expr {[lsearch $crossed $name] >= 0 ? 0 : abs($pb + $na)}]
-    if {abs($pa + $nb) > 0.001 || $inner > 0.001} { error "track $name is not mirrored" }
-    rect m3 [expr {$pa - 0.25}] [expr {$y - 0.15}] [expr {$pb + 0.25}] [expr {$y + 0.15}]
-    rect m3 [expr {$na - 0.25}] [expr {$y - 0.15}] [expr {$nb + 0.25}] [expr {$y + 0.15}]
-}
-
-# PORTS
-proc port_label {net index layer x y} {
-    box [f $x]um [f $y]um [f $x]um [f $y]um
-    label $net c $layer
-    port make $index
-}
+draw_tracks $trackorder $shared $crossed
 
 set index 1
 foreach net {vdd vss inp inn outp outn fbp fbn vcm vbn vbp vcn vcp} {
@@ -534,8 +374,4 @@ foreach net {vdd vss inp inn outp outn fbp fbn vcm vbn vbp vcn vcp} {
     incr index
 }
 
-# OUTPUT
-select top cell
-puts "core: [box values] um"
-gds write $out
-quit -noprompt
+finish core

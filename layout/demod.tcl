@@ -1,59 +1,10 @@
-set out build/gds/demod.gds
-file mkdir [file dirname $out]
-
-drc off
-load demod -silent
-box 0 0 0 0
+source [file join [file dirname [info script]] draw.tcl]
+begin demod
 
 # DRAWING HELPERS
 # The p half is drawn left of x = 0. The n half is drawn by the same lines with flip set,
 # which mirrors every shape and every generated cell about that axis.
 set flip 0
-
-proc f {value} { return [format %.3f $value] }
-
-proc X {x} {
-    global flip
-    return [expr {$flip ? -$x : $x}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    set x1 [X $x1]
-    set x2 [X $x2]
-    set xa [expr {min($x1, $x2)}]
-    set xb [expr {max($x1, $x2)}]
-    set ya [expr {min($y1, $y2)}]
-    set yb [expr {max($y1, $y2)}]
-    box [f $xa]um [f $ya]um [f $xb]um [f $yb]um
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# Vias are painted 10 nm larger than their cut, which Magic trims back.
-proc via {layer x y} { square $layer $x $y 0.2 }
-
-proc vwire {layer x y1 y2} {
-    set ya [expr {min($y1, $y2) - 0.15}]
-    set yb [expr {max($y1, $y2) + 0.15}]
-    rect $layer [expr {$x - 0.1}] $ya [expr {$x + 0.1}] $yb
-}
-
-proc place {name gencell cx cy args} {
-    global flip
-    box 0 0 0 0
-    magic::gencell sg13g2::$gencell $name {*}$args doports 0
-    select cell $name
-    if {$flip} { sideways }
-    set b [box values]
-    set hw [expr {([lindex $b 2] - [lindex $b 0]) / 2.0}]
-    set hh [expr {([lindex $b 3] - [lindex $b 1]) / 2.0}]
-    move to [f [expr {[X $cx] - $hw}]]um [f [expr {$cy - $hh}]]um
-    select clear
-}
 
 # Stack from Metal1 (or Metal3) up to Metal5, and on to TopMetal1 if asked.
 proc stack {x y {top m5} {from m1}} {
@@ -81,37 +32,8 @@ array set twin {
     crossed_nor straight_nor straight_nor crossed_nor crossed_pull straight_pull straight_pull crossed_pull
 }
 set nrow_top 9.4
-set track_y0 11.4
-set track_pitch 0.8
-set i 0
-foreach name $trackorder {
-    set track($name) [expr {$track_y0 + $i * $track_pitch}]
-    set reach($name,0) {}
-    set reach($name,1) {}
-    incr i
-}
-set channel_top [expr {$track_y0 + ($i - 1) * $track_pitch}]
+set channel_top [tracks $trackorder 11.4 0.8]
 set prow_bottom [expr {$channel_top + 2.4}]
-
-proc slot {net} {
-    global flip twin
-    if {$flip && [info exists twin($net)]} { return $twin($net) }
-    return $net
-}
-
-proc land {name x} {
-    global reach flip
-    lappend reach($name,$flip) [X $x]
-}
-
-proc rise_m2 {net x y} {
-    global track
-    set name [slot $net]
-    via via1 $x $y
-    vwire m2 $x $y $track($name)
-    via via2 $x $track($name)
-    land $name $x
-}
 
 # The Metal2 and Metal3 pads reach up by default, or down (stub -1) below a gate bar.
 proc drop_m4 {net x y {stub 1} {first via1}} {
@@ -127,12 +49,6 @@ proc drop_m4 {net x y {stub 1} {first via1}} {
     vwire m4 $x $y $track($name)
     via via3 $x $track($name)
     land $name $x
-}
-
-proc to_rail {x y rail} {
-    via via1 $x $y
-    vwire m2 $x $y $rail
-    via via1 $x $rail
 }
 
 # MOS DEVICES
@@ -187,22 +103,10 @@ proc hook {name terminal net} {
     }
 }
 
-# Tie the guard ring to its rail at both corners on the side away from the channel.
 proc ring_to_rail {name} {
-    global dev rail
+    global dev
     lassign $dev($name) type cx cy w l
-    set hx [expr {($l + 0.38) / 2.0 + 0.51}]
-    set hy [expr {$w / 2.0 + 0.51}]
-    if {$type eq "hv_nmos"} {
-        set y [expr {$cy - $hy}]
-        set end $rail(vss)
-    } else {
-        set y [expr {$cy + $hy}]
-        set end $rail(vdd)
-    }
-    foreach x [list [expr {$cx - $hx}] [expr {$cx + $hx}]] {
-        rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $end
-    }
+    ring_ties $type $cx $cy $w [expr {$l + 0.38}]
 }
 
 proc width_of {l} { return [expr {$l + 0.38 + 1.18}] }
@@ -282,23 +186,6 @@ set flip 0
 # The crossed switches of each half drive the other half's filter net, so filterp and
 # filtern change tracks here. This and the capacitor crossings are the only places where
 # the two halves differ from the mirror image.
-proc cross {upper lower} {
-    global track flip
-    set yu $track($upper)
-    set yl $track($lower)
-    set c 1.0
-    rect m3 -0.15 [expr {$yl - 0.15}] 0.15 [expr {$yu + 0.15}]
-    land $upper 0
-    via via2 [expr {-$c}] $yl
-    land $lower [expr {-$c}]
-    vwire m2 [expr {-$c}] $yl $yu
-    rect m2 [expr {-$c - 0.1}] [expr {$yu - 0.1}] [expr {$c + 0.15}] [expr {$yu + 0.1}]
-    via via2 $c $yu
-    set flip 1
-    land $lower 0
-    land $upper [expr {-$c}]
-    set flip 0
-}
 set crossed_tracks {filterp filtern}
 cross filtern filterp
 
@@ -426,36 +313,7 @@ set array_edge [expr {2 * $pitch}]
 rect m1 [expr {-$array_edge + 2}] [expr {$rail(vss) - 0.5}] [expr {$array_edge - 2}] [expr {$rail(vss) + 0.5}]
 rect m1 [expr {-$prow_edge}] [expr {$rail(vdd) - 0.5}] $prow_edge [expr {$rail(vdd) + 0.5}]
 
-proc span {xs} {
-    set xs [lsort -real $xs]
-    return [list [lindex $xs 0] [lindex $xs end]]
-}
-
-foreach name $trackorder {
-    set y $track($name)
-    if {[lsearch $shared $name] >= 0} {
-        set xs [concat $reach($name,0) $reach($name,1)]
-        if {[llength $xs] == 0} { error "track $name has no riser" }
-        set reach_max 0
-        foreach x $xs { set reach_max [expr {max($reach_max, abs($x))}] }
-        rect m3 [expr {-$reach_max - 0.25}] [expr {$y - 0.15}] [expr {$reach_max + 0.25}] [expr {$y + 0.15}]
-        continue
-    }
-    lassign [span $reach($name,0)] pa pb
-    lassign [span $reach($name,1)] na nb
-    if {$pa eq "" || $na eq ""} { error "track $name is missing a half" }
-    set inner [expr {[lsearch $crossed_tracks $name] >= 0 ? 0 : abs($pb + $na)}]
-    if {abs($pa + $nb) > 0.001 || $inner > 0.001} { error "track $name is not mirrored" }
-    rect m3 [expr {$pa - 0.25}] [expr {$y - 0.15}] [expr {$pb + 0.25}] [expr {$y + 0.15}]
-    rect m3 [expr {$na - 0.25}] [expr {$y - 0.15}] [expr {$nb + 0.25}] [expr {$y + 0.15}]
-}
-
-# PORTS AND NAMED NETS
-proc port_label {net index layer x y} {
-    box [f $x]um [f $y]um [f $x]um [f $y]um
-    label $net c $layer
-    if {$index > 0} { port make $index }
-}
+draw_tracks $trackorder $shared $crossed_tracks
 
 port_label vdd 1 m1 [expr {-$prow_edge + 0.5}] $rail(vdd)
 port_label vss 2 m1 [expr {-$array_edge + 2.5}] $rail(vss)
@@ -475,8 +333,4 @@ foreach {net twin_net} {crossed_nor straight_nor crossed_pull straight_pull} {
 port_label filterp 0 m3 [expr {[lindex [span $reach(filterp,0)] 0] + 1.0}] $track(filterp)
 port_label filtern 0 m3 [expr {[lindex [span $reach(filterp,1)] 1] - 1.0}] $track(filterp)
 
-# OUTPUT
-select top cell
-puts "demod: [box values] um"
-gds write $out
-quit -noprompt
+finish demod
