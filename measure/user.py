@@ -24,19 +24,20 @@ def read_pending(path):
 
 
 def why(row, corner, pending, name):
-    """Why a row of the configuration missed at corner."""
+    """Why a row of the configuration missed at corner, every reason that applies."""
     if row is None:
         return "a row that the configuration does not hold"
+    reasons = []
     key = f"{name}:spec:{row['name']}"
     if key in pending:
-        return f"open in signoff/pending: {pending[key]}"
+        reasons.append(f"open in signoff/pending: {pending[key]}")
     if row.get("stretch"):
-        return "a stretch row, which gates nothing"
+        reasons.append("a stretch row, which gates nothing")
     corners = row.get("corners")
     if corners and corner not in corners:
-        return (f"judged here only because --corner applies every row of the bench at {corner}; the configuration "
-                f"judges it at {', '.join(corners)}")
-    return f"missed at {corner}, where the configuration judges it"
+        reasons.append(f"judged here only because --corner applies every row of the bench at {corner}; the "
+                       f"configuration judges it at {', '.join(corners)}")
+    return "; ".join(reasons) or f"missed at {corner}, where the configuration judges it"
 
 
 def account(config, pending, runs, corner, bench):

@@ -72,7 +72,9 @@ def test_missed_rows_are_told_with_their_reasons(tmp_path):
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert lines[0] == "frontend at fast printed its figures; 1 of 4 rows met"
-    assert lines[1] == "- noise_typical missed with 212.5 zF/rtHz (at most 160): a stretch row, which gates nothing"
+    assert lines[1] == ("- noise_typical missed with 212.5 zF/rtHz (at most 160): a stretch row, which gates nothing; "
+                        "judged here only because --corner applies every row of the bench at fast; the configuration "
+                        "judges it at typical")
     assert lines[2] == ("- gain_typical missed with 1.7 mV/fF (at least 2.5): judged here only because --corner "
                         "applies every row of the bench at fast; the configuration judges it at typical")
     assert lines[3] == ("- noise_demod_held missed with 246.2 zF/rtHz (at most 237): open in signoff/pending: "
