@@ -302,3 +302,70 @@ against what was built. Seven faults were shown.
        output current, fitted from the core at the corner.
      - model bench (model_agreement, kick_separation_v against transistor_kick_separation_v);
        the ring at model level waits for finder_search
+
+Review of the finder in normal operation and the drawing plan
+-------------------------------------------------------------
+
+The readout was rerun from a clean clone, the product-window find on the channel model was read at
+typical, six more finds were run on transistors, and finder_search was run at slow and fast. The
+plan for drawing the followers, the bias generator and the demodulator was then read against the
+circuits as built. Five faults were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 15 25 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - During the kick of a product-window find the channel model's outputs reached about +7 V and
+       -5 V, and its demodulated node about 8 V, where the transistors stay between the rails. The
+       tanh limited the OTA's current but not its outputs, so the model's recovery after the kick
+       did not stand for the transistors.
+     - Medium
+     - Each model output meets a steep smooth limit at the core's output range, fitted at the
+       corner from a second core whose drains are free, as imax is. The model bench prints the
+       lowest and highest output and the highest demodulated node during a kick on both levels.
+     - model bench (kick_out_min_v, kick_out_max_v, kick_dem_max_v and their transistor twins,
+       model_agreement); finder_search
+   * - 24
+     - The restart's advance is fixed in reference cycles and was set at typical. finder_search
+       left 1.04 fF after done at typical but 2.17 fF at slow (3.0 degrees off quadrature, 11.9 ms
+       to fall under the noise in 10 Hz), and its rows were judged at typical alone.
+     - Medium
+     - finder_search runs and is judged at typical, slow and fast. The README and the datasheet
+       state the residual and the time to a valid output at each.
+     - finder_search_error, _time, _ring_min, _ring_max and _residual at typical, slow and fast
+       (worst residual 2.40 fF at slow)
+   * - 25
+     - demod_phase_swap and tail_mirror_ratio patched only the schematics. Once the demodulator and
+       the bias generator carry a layout key, every bench simulates the netlist extracted from the
+       unchanged GDS, and neither fault would be caught.
+     - High
+     - Each fault patches its block's layout script with its schematic and rebuilds the GDS in its
+       build key, as cmfb_polarity does. Every inner net that a bench names is labelled on metal.
+     - the four faults of signoff/rhimex.toml, each caught by its row in the sign-off run
+   * - 26
+     - offset_held read 5.9 mV against 6 mV as the 3 sigma of 30 samples, and psrr_mirror 74.55
+       against 75 dB. Extraction lists the devices in another order and the drawn bias adds
+       dummies, so every sample takes new draws, and a 3 sigma from 30 samples scatters by about
+       14 %.
+     - Medium
+     - The offset bench ran once with 300 samples before drawing and once after, as design runs,
+       and the README states where the 3 sigma stands. signoff/pending follows the new deal:
+       psrr_mirror reads 75.5 dB on the drawn blocks and has left it.
+     - offset bench, 300-sample design runs (3 sigma -4.92 to +4.72 mV before drawing and -4.27 to
+       +4.21 mV after); offset_held and psrr_mirror
+   * - 27
+     - A drawn cell holding both followers would remove the nets that the benches hint at 2 V, and
+       without those hints the slow corner once settled with both followers off while the
+       estimate after the demodulator read a meaningless 39 zF/rtHz.
+     - Medium to high
+     - buffer stays a one-follower leaf with its five ports, placed twice, with its gate net
+       labelled. The front-end bench fails when a follower output sits more than 0.1 V from the
+       level of a follower held at the common mode, moved with the amplifier output.
+     - frontend bench (follower_level_p_mv and _n_mv at every corner); loop, core_loop and the
+       model decks on the drawn leaf

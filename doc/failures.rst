@@ -567,3 +567,15 @@ Drawn demodulator
   a NOR gate has no DC path, and the extracted coupling capacitances left it undefined. rshunt
   of 1 TOhm on every node (the configuration's [spice] options) mends it and leaves the
   schematic's figures unchanged to four digits.
+
+Transient operating point with the extracted demodulator
+--------------------------------------------------------
+
+The first sign-off run on the drawn bias, followers and demodulator noted that some operating
+points of the offset and supply benches converged only by ngspice's transient fallback. Under
+mismatch, gmin stepping failed in 12 of the 30 offset samples and 16 of the 30 supply samples,
+and source stepping then failed in three of them. Before drawing, none of 300 offset samples
+needed either. The benches now hint the demodulator's labelled clock nets at their state with clk
+low (clock_b, straight, straight_nor, straight_late, the pull-up nodes and crossed_b high, the
+others low), and gmin stepping no longer fails in any sample of either bench. The figures did
+not move: the offset's 3 sigma stayed at -4.9 to +4.6 mV and the worst PSRR at 75.5 dB.

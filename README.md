@@ -85,17 +85,19 @@ phase. A find with the product window takes about 9 ms.
 
 ## Results
 
-All figures below come from the sign-off runs of one `make datasheet JOBS=8` on a clean clone of
-the commit that brought in the finder's flow and its product-window finds (5115387). It ran
-`signoff run` on both configurations, the specification's rows of signoff/rhimex.toml in 21 min
-on 8 cores. signoff/core.toml ended SIGNOFF PASS and signoff/rhimex.toml SIGNOFF OPEN, every
-failure standing in signoff/pending. The core (OTA, CMFB, RF and CF) is simulated from its
-extracted layout (wiring capacitance only), and every other block from its schematic netlist
-with junction areas, so signoff words these rows "met on the schematic". The finder logic runs
-as RTL in Icarus, and as its routed netlist in the flow's bench. The channel model's rows compare
-the model with these netlists. Every analog figure is the same to the printed digit as in the
-CI run of the earlier commit 4f22251, whose logic differed only in the drive generator's clocking
-and the restart's advance.
+All figures below come from the sign-off runs of one `make datasheet JOBS=6` on a clean clone of
+the commit that drew the signal path (8c9a746). It ran `signoff run` on every configuration, the
+specification's rows of signoff/rhimex.toml in 40 min on 8 cores shared with design runs. signoff/core.toml,
+signoff/bias.toml, signoff/buffer.toml and signoff/demod.toml ended SIGNOFF PASS and
+signoff/rhimex.toml SIGNOFF OPEN, every failure standing in signoff/pending. The core (OTA, CMFB,
+RF and CF), the bias generator, the followers and the demodulator are simulated from their
+extracted layouts (wiring capacitance only). The kick switches, the comparator and the level
+shifters are still simulated from their schematic netlists with junction areas, so signoff words
+the rows of the benches that hold them "met on the schematic". The finder logic runs as RTL in
+Icarus, and as its routed netlist in the flow's bench. The channel model's rows compare the model
+with these netlists. The later commit that gathered the layout scripts' shared primitives into
+layout/draw.tcl left every GDS as it was: KLayout's layout comparison found each block's GDS, and
+the GDS of each planted layout fault, equal to those built at 8c9a746.
 
 The configuration holds the three corners of the specification, typical (tt, 3.3 V, 27 C,
 vddl 1.2 V), slow (ss, wcs resistors and capacitors, 3.0 V, -40 C, vddl 1.08 V) and fast (ff,
@@ -105,23 +107,23 @@ passives, 3.6 V, -40 C).
 
 | Row | Limit | Typical | Slow | Fast | ss_bcs_hot | ff_wcs_cold |
 |---|---|---|---|---|---|---|
-| noise (zF/rtHz at 28.3 kHz) | at most 250 | 157.8 | 115.6 | 212.5 | 213.0 | 115.3 |
-| noise_typical, stretch | at most 160 | 157.8 | | | | |
+| noise (zF/rtHz at 28.3 kHz) | at most 250 | 157.7 | 115.6 | 212.4 | 212.9 | 115.3 |
+| noise_typical, stretch | at most 160 | 157.7 | | | | |
 | gain (mV/fF) | 1.6 to 4.0 | 2.60 | 3.78 | 1.70 | 1.70 | 3.78 |
-| thd (dBc at 1.0 V peak) | at most -55 | -64.7 | -66.2 | -64.7 | -64.4 | -66.6 |
-| phase_margin_dm (deg) | at least 55 | 91.9 | 95.5 | 74.0 | 72.8 | 95.2 |
-| phase_margin_cm (deg) | at least 55 | 74.7 | 81.4 | 67.0 | 67.8 | 80.9 |
-| offset, 3 sigma of 30 samples (mV) | within 30 | 5.9 | | | | |
-| psrr, worst of 30 samples, stretch (dB) | at least 60 | 74.6 | | | | |
-| supply_current, readout with the finder idle (uA) | at most 40 | 18.9 | | | | |
-| supply_budget, stretch (uA) | at most 20 | 18.9 | | | | |
-| channel_typical (mV/fF) | 0.8 to 2.6 | 1.44 | | | | |
-| channel (mV/fF) | 0.8 to 2.6 | 1.44 | 2.03 | 0.96 | 0.95 | 2.08 |
-| startup (us from the start of the ramp) | at most 200 | 9.7 | 9.8 | 10.3 | 10.2 | 9.8 |
-| model_agreement (%) | within 5 | +0.22 | | | | |
+| thd (dBc at 1.0 V peak) | at most -55 | -65.7 | -67.1 | -65.7 | -65.3 | -67.7 |
+| phase_margin_dm (deg) | at least 55 | 93.1 | 95.4 | 75.8 | 74.3 | 94.9 |
+| phase_margin_cm (deg) | at least 55 | 74.8 | 81.5 | 67.1 | 68.0 | 81.0 |
+| offset, 3 sigma of 30 samples (mV) | within 30 | -4.9 to +4.6 | | | | |
+| psrr, worst of 30 samples, stretch (dB) | at least 60 | 75.5 | | | | |
+| supply_current, readout with the finder idle (uA) | at most 40 | 19.5 | | | | |
+| supply_budget, stretch (uA) | at most 20 | 19.5 | | | | |
+| channel_typical (mV/fF) | 0.8 to 2.6 | 1.45 | | | | |
+| channel (mV/fF) | 0.8 to 2.6 | 1.45 | 2.04 | 0.96 | 0.95 | 2.08 |
+| startup (us from the start of the ramp) | at most 200 | 9.7 | 9.9 | 10.3 | 9.7 | 9.8 |
+| model_agreement (%) | within 5 | -0.01 | | | | |
 | dynamic_range, recorded, estimate (dB) | none | 116.6 | | | | |
-| finder_typical (Hz) | within 2 | -0.05 | | | | |
-| finder (Hz) | within 2 | -0.05 | +0.17 | +0.01 | -0.04 | +0.06 |
+| finder_typical (Hz) | within 2 | +0.05 | | | | |
+| finder (Hz) | within 2 | +0.05 | -0.07 | -0.02 | +0.01 | +0.05 |
 | finder_rtl, failed checks | 0 | 0 | | | | |
 | finder_reset, unknown outputs | 0 | 0 | | | | |
 | finder_slack_slow, worst slack after routing, slow library, 5 % derate (ns) | at least 0 | 0.32 | | | | |
@@ -132,58 +134,87 @@ The project's own configuration adds these rows:
 
 | Own row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| noise_demod, the estimate after the demodulator (zF/rtHz) | at most 250 | 247.3 | ss_bcs_hot | met |
-| noise_demod_held (zF/rtHz) | at most 237 | 247.3 | ss_bcs_hot | open, 246.2 at fast |
-| offset_held, 3 sigma of 30 samples (mV) | within 6 | 5.9 | typical | met |
+| noise_demod, the estimate after the demodulator (zF/rtHz) | at most 250 | 247.0 | ss_bcs_hot | met |
+| noise_demod_held (zF/rtHz) | at most 237 | 247.0 | ss_bcs_hot | open, 245.8 at fast |
+| offset_held, 3 sigma of 30 samples (mV) | within 6 | -4.9 | typical | met |
 | psrr_nominal, without mismatch (dB) | at least 75 | 101.2 | typical | met |
-| psrr_mirror, worst of 30 samples (dB) | at least 75 | 74.6 | typical, sample 5 | open |
-| phase_margin_dm_held (deg) | at least 60 | 72.8 | ss_bcs_hot | met |
-| phase_margin_cm_held (deg) | at least 60 | 67.0 | fast | met |
-| startup_level_p and startup_level_n, output against vcm after start-up (mV) | within 100 | -79.4 | ff_wcs_cold | met |
+| psrr_mirror, worst of 30 samples (dB) | at least 75 | 75.5 | typical, sample 15 | met |
+| phase_margin_dm_held (deg) | at least 60 | 74.3 | ss_bcs_hot | met |
+| phase_margin_cm_held (deg) | at least 60 | 67.1 | fast | met |
+| startup_level_p and startup_level_n, output against vcm after start-up (mV) | within 100 | -78.4 | ff_wcs_cold | met |
 | sensor_orbit, change of the C1 - C2 amplitude over the chain run (%) | at most 1 | 0.17 | ss_bcs_hot | met |
 | finder_reset_drive, failed checks after reset | 0 | 0 | | met |
 | sequencing_kick_p, _kick_n, _enable, _clk, _drive and _drive_en, highest voltage with vddl absent and then ramped (V) | at most 0.3 | 1.1e-7 | fast | met |
 | finder_gates, failed checks of finder_rtl on the routed netlist | 0 | 0 | typical | met |
 | finder_idle, the logic's vddl current in normal operation (uA) | at most 1 | 2.90 | typical | open |
-| finder_search_error, worst of the three product-window finds (Hz) | within 1 | -0.19 | typical | met |
-| finder_search_time, longest find (ms) | at most 15 | 9.93 | typical | met |
-| finder_search_ring_min and _ring_max, ring at the start of the count (fF) | 50 to 120 | 78.8 to 96.3 | typical | met |
-| finder_search_residual, demodulated output after done (fF of C1 - C2) | at most 3.8 | 1.04 | typical | met |
+| finder_search_error, worst of the three product-window finds (Hz) | within 1 | -0.17 | typical | met |
+| finder_search_time, longest find (ms) | at most 15 | 9.93 | fast | met |
+| finder_search_ring_min and _ring_max, ring at the start of the count (fF) | 50 to 120 | 79.8 to 103.0 | slow | met |
+| finder_search_residual, demodulated output after done (fF of C1 - C2) | at most 3.8 | 2.40 | slow | met |
 
-We also keep the gain 5 % inside its limits (1.68 to 3.8 mV/fF), which every corner meets with
-1.70 to 3.78. All four planted faults of this configuration are caught in the same run, and the
-layout fault of signoff/core.toml in its own run. The finder_rising_only fault made 17 of
-finder_rtl's checks fail. core_loop's operating point converged at every corner with no
-transient fallback, and its margin (core_margin_dm) is 91.9, 95.5 and 74.0 deg at typical, slow
+The finder_search rows are judged at typical, slow and fast. Each drawn block's own configuration
+adds one row on that block alone, judged on its extracted layout at typical, slow and fast (see
+Layout). We also keep the gain 5 % inside its limits (1.68 to 3.8 mV/fF), which every corner
+meets with 1.70 to 3.78. All four planted faults of this configuration are caught in the same run,
+and the layout fault of each drawn block in its own run. The finder_rising_only fault made
+17 of finder_rtl's checks fail. No operating point of this run fell back on ngspice's
+transient, and core_loop's margin (core_margin_dm) is 92.5, 95.4 and 74.8 deg at typical, slow
 and fast.
+
+### Before and after drawing
+
+These rows moved when the bias generator, the followers and the demodulator were drawn. Before is
+the CI run of 5115387 as this file stated it, with those three blocks on their schematics and the
+estimated wire loads of the demodulator, and after is the run above.
+
+| Row | Where | Before | After | Why it moved |
+|---|---|---|---|---|
+| thd (dBc) | typical, slow, fast, ss_bcs_hot, ff_wcs_cold | -64.7, -66.2, -64.7, -64.4, -66.6 | -65.7, -67.1, -65.7, -65.3, -67.7 | bias units and demodulator wiring |
+| phase_margin_dm (deg) | typical, fast, ss_bcs_hot | 91.9, 74.0, 72.8 | 93.1, 75.8, 74.3 | bias units |
+| offset, 3 sigma of 30 samples (mV) | typical | 5.9 | -4.9 to +4.6 | the samples are dealt afresh |
+| psrr, worst of 30 samples (dB) | typical | 74.6 | 75.5 | the samples are dealt afresh |
+| supply_current (uA) | typical | 18.9 | 19.5 | bias units |
+| channel (mV/fF) | typical, slow | 1.44, 2.03 | 1.45, 2.04 | demodulator wiring |
+| model_agreement (%) | typical | +0.22 | -0.01 | bias units, and the model's output limit |
+| finder (Hz) | typical, slow, fast, ss_bcs_hot | -0.05, +0.17, +0.01, -0.04 | +0.05, -0.07, -0.02, +0.01 | every block after the core |
+| noise_demod (zF/rtHz) | fast, ss_bcs_hot | 246.2, 247.3 | 245.8, 247.0 | demodulator wiring |
+| finder_search_residual (fF) | typical | 1.04 | 1.05 | the model's output limit and the drawn blocks |
+
+The other rows moved by a few tenths of their unit at most, startup at ss_bcs_hot by the most
+(10.2 to 9.7 us). The NMOS mirror of the
+bias generator is now drawn in units of one size, so its 0.5 uA branch mirrors exactly half of the
+reference, about 3.4 % more than the single device did, and every bias current rose with it. The
+extracted wiring of the demodulator replaced its estimated wire loads (filterp and filtern read
+24 fF against the 5 fF estimated, each clock phase net 30 to 71 fF against 10 fF).
 
 Figures printed by the same run that no row judges:
 
 | Figure | Typical | Slow | Fast | ss_bcs_hot | ff_wcs_cold |
 |---|---|---|---|---|---|
-| OTA input noise, en_nv (nV/rtHz) | 24.7 | 20.1 | 28.5 | 30.2 | 18.8 |
-| Noise fold over the odd harmonics, noise_fold | 1.083 | 1.072 | 1.090 | 1.091 | 1.071 |
+| OTA input noise, en_nv (nV/rtHz) | 24.4 | 20.0 | 28.2 | 29.9 | 18.6 |
+| Noise fold over the odd harmonics, noise_fold | 1.082 | 1.071 | 1.089 | 1.090 | 1.070 |
 | Odd harmonics that hold 99 % of the folded noise | 11 | 9 | 15 | 15 | 9 |
-| Demodulated gain, demod_gain_mv_per_ff (mV/fF) | 1.44 | 2.04 | 0.96 | 0.96 | 2.05 |
-| Full-scale demodulation error, fullscale_demod_error_pct (%) | -2.05 | -2.09 | -1.94 | -2.07 | -1.93 |
-| Differential loop crossover (MHz) | 1.51 | 2.40 | 1.16 | 1.11 | 2.58 |
+| Demodulated gain, demod_gain_mv_per_ff (mV/fF) | 1.45 | 2.05 | 0.97 | 0.96 | 2.05 |
+| Full-scale demodulation error, fullscale_demod_error_pct (%) | -1.84 | -1.89 | -1.74 | -1.92 | -1.67 |
+| Differential loop crossover (MHz) | 1.62 | 2.53 | 1.22 | 1.15 | 2.78 |
 | 5 MOhm rhigh alone in .noise against 4kT/R | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
-| Ring at the start of the count, ring_ff (fF of C1 - C2) | 90.9 | 90.5 | 90.0 | 88.9 | 91.2 |
-| Amplifier recovery after the kick, recovery_us (us) | 6.4 | 13.4 | 3.9 | 4.3 | 9.0 |
-| Comparator current while enabled, comparator_ua (uA) | 1.54 | 0.73 | 2.91 | 1.90 | 1.29 |
+| Follower outputs against their expected level at the operating point, follower_level_p_mv (mV) | 0.00 | -0.01 | 0.00 | -0.03 | 0.07 |
+| Ring at the start of the count, ring_ff (fF of C1 - C2) | 90.9 | 90.5 | 90.0 | 89.0 | 91.2 |
+| Amplifier recovery after the kick, recovery_us (us) | 6.4 | 14.0 | 3.9 | 4.3 | 9.0 |
+| Comparator current while enabled, comparator_ua (uA) | 1.68 | 0.96 | 2.92 | 1.78 | 0.91 |
 | Ring edges counted, edges | 128 | 128 | 128 | 128 | 128 |
 | Find from start to done, find_ms (ms, M = 64) | 2.65 | 2.65 | 2.65 | 2.65 | 2.65 |
 
 finder_rtl ran 25 finds with M = 256. The 21 that must succeed erred by -0.20 to +0.06 Hz, and
 demclk's edges lay -1.4 to +2.4 degrees from the extrema of the ring as the chopping crossbar
-sees it (12.5 degrees ahead of the model comparator's input) after done. The four that must fail (7 % above and below nominal, a
-sensor that does not ring, and a ring held under a 10 mV offset) raised fail and kept the
-period. No clock edge reached the gated logic over 200 drive periods of normal operation.
-finder_reset counted no unknown output at eight points around reset and measured the drive at
-28300.05 Hz over 2000 periods, where the bench resolves one reference cycle.
+sees it (12.5 degrees ahead of the model comparator's input) after done. The four that must fail
+(7 % above and below nominal, a sensor that does not ring, and a ring held under a 10 mV offset)
+raised fail and kept the period. No clock edge reached the gated logic over 200 drive periods of
+normal operation. finder_reset counted no unknown output at eight points around reset and
+measured the drive at 28300.05 Hz over 2000 periods, where the bench resolves one reference cycle.
 
 The offset bench also runs the drive clock with no signal. Over the 30 mismatch samples at
-typical the demodulated output reads -0.97 to +1.49 zF of C1 - C2.
+typical the demodulated output reads -1.33 to +1.75 zF of C1 - C2.
 
 Notes on these figures:
 - The noise after the demodulator is an estimate from .noise of the linear front end, because
@@ -191,21 +222,24 @@ Notes on these figures:
   noise at the crossbar input over every odd harmonic up to the 199th, weighted 1/k, and fails
   unless the tail past the last one is under 1 %. The low-pass resistors' noise is added at
   baseband with the demodulated gain from a short clocked transient. It meets 250 zF/rtHz by
-  1.5 % at fast and by 1.1 % at ss_bcs_hot, and misses the 237 that noise_demod_held asks.
+  1.7 % at fast and by 1.2 % at ss_bcs_hot, and misses the 237 that noise_demod_held asks.
 - Each follower drives the crossbar through 25 kOhm of rppd. The band limit is 18 pF across the
   crossbar inputs with 4 pF from each of them to ground, one differential pole near 90 kHz, so
   the amplifier noise near the loop crossover does not fold down with the carrier harmonics.
 - The full-scale demodulation error compares the demodulated gain at 1.0 V peak with the gain at
   a tenth of it. At full scale the band limit draws up to about 3 uA from each follower, close
-  to its 3 uA bias, and the gain falls by 1.9 to 2.1 %.
-- The thd bench also prints thd_buffered_dbc, -17.8 to -19.7 dBc over the five corners. It is
+  to its 3 uA bias, and the gain falls by 1.7 to 1.9 %.
+- The thd bench also prints thd_buffered_dbc, -17.9 to -19.8 dBc over the five corners. It is
   taken at the crossbar input, which carries the low-pass current chopped by the crossbar through
   the band limit, so its odd harmonics are the demodulator's switched load and not the followers'
   distortion. No row uses it. The follower's 30 um2 gate carries part of that load back to the
-  amplifier outputs, which is why thd reads -64 to -67 dBc and not the -72 to -75 dBc of the
+  amplifier outputs, which is why thd reads -65 to -68 dBc and not the -72 to -75 dBc of the
   10 um2 follower before.
+- The front-end bench fails unless each follower output sits within 0.1 V of the level of a
+  follower held at the common mode, moved with the amplifier output, so an operating point with a
+  follower off cannot pass as a low noise figure.
 - Start-up also requires both outputs to end within 100 mV of vcm, so an output stuck at a rail
-  cannot pass as settled. The outputs end furthest from vcm at ff_wcs_cold (79 mV below), where
+  cannot pass as settled. The outputs end furthest from vcm at ff_wcs_cold (78 mV below), where
   the CMFB's common-mode error is largest.
 - finder.error_hz is the frequency of the period that the logic loads, less the ring frequency
   of the sensor model taken from its capacitance monitor over the count window of the same run.
@@ -213,6 +247,25 @@ Notes on these figures:
   near 28712 to 28727 Hz. The ring is about 90 fF when the count starts, and the comparator
   current is the readout's supply current during the count less that of the normal operation
   just before the find.
+
+### Offset over 300 samples
+
+A 3 sigma from 30 samples scatters by about 14 %, and extraction deals the samples afresh, because
+the extracted blocks list their devices in another order and the bias adds dummies. We therefore
+ran the offset bench once with 300 samples before drawing and once after, as design runs outside
+CI (`signoff sim signoff/rhimex.toml offset --corner typical --samples 300`):
+
+| Run | Tree | 3 sigma bounds (mV) | sigma (mV) |
+|---|---|---|---|
+| before drawing | commit 77aa7b0, the core alone drawn | -4.92 to +4.72 | 1.61 |
+| after drawing | commit e82134f, the core, bias, followers and demodulator drawn | -4.27 to +4.21 | 1.41 |
+
+The deal of 30 samples in CI reads -4.88 to +4.63 mV, 14 % beyond the 300-sample bounds after
+drawing, and the 5.9 mV of the last deal before drawing lay 20 % beyond its own. The held row's
+6 mV stands 41 % beyond the 300-sample 3 sigma of the drawn channel, about three times the scatter
+of a 30-sample deal, so no margin was added in the circuit. The demodulated output with no signal
+reads -2.33 to +2.73 zF of C1 - C2 over the 300 samples before drawing and -1.33 to +2.66 zF
+after.
 
 The datasheet, doc/datasheet.rst, is generated with its plots by `make datasheet` from fresh
 runs and names the run and netlist level of every figure. Its committed copy comes from the run
@@ -316,7 +369,7 @@ while vddl is absent. Neither draws more than leakage once settled (0.35 nA at f
 | finder | the readout on transistors and the finder logic in Icarus in passes, the sensor model at zero field with its resonance 1.5 % above nominal, M = 64 | error_hz (the frequency of the loaded period less the sensor's ring frequency from its capacitance monitor in the same run), period_hz, ring_hz, ring_ff at the start of the count, recovery_us after the kick, comparator_ua, edges counted, find_ms |
 | finder_rtl | Icarus, the logic around a behavioural sensor, front end and comparator, 25 finds with M = 256 | failures, finds, each find's error in Hz and phase at done in degrees, gated_edges_idle |
 | finder_reset | Icarus, the logic alone through reset | unknown_outputs, drive_hz, failures |
-| finder_search | the channel model fitted at the corner, the sensor model at zero field, the transistor kick switches and comparator, and the logic in Icarus in passes, M = 256, at typical | error_low_hz, error_mid_hz and error_high_hz at resonances 4.9 % below, 0.5 % above and 4.9 % above nominal (the lowest with 30 mV at the comparator's input), worst_error_hz, find_time_ms, ring_min_ff and ring_max_ff at the start of the count, residual_ff after done, ring_done_ff, decay_ms, valid_1pct_ms and valid_noise_ms |
+| finder_search | the channel model fitted at the corner, the sensor model at zero field, the transistor kick switches and comparator, and the logic in Icarus in passes, M = 256, at typical, slow and fast | error_low_hz, error_mid_hz and error_high_hz at resonances 4.9 % below, 0.5 % above and 4.9 % above nominal (the lowest with 30 mV at the comparator's input), worst_error_hz, find_time_ms, ring_min_ff and ring_max_ff at the start of the count, residual_ff after done, ring_done_ff, decay_ms, valid_1pct_ms and valid_noise_ms |
 | finder_flow | the logic through the stock OpenROAD flow, its routed netlist in Icarus, and OpenSTA's power with the activity of a gate-level run | slack_slow_ns and slack_fast_ns, route_violations, cells, area_um2, cell_area_um2, utilisation_pct, gate_failures, idle_uw and idle_ua, find_uw and find_ua |
 | sequencing | the readout on transistors with vdd up, vddl at 0 for 20 ms and then ramped, every logic input at its reset value (low) | the highest voltage over the run on the kick switch gates, the comparator enable, clk, drive_out and drive_en_out |
 
@@ -372,31 +425,51 @@ period.
 
 ### Product-window finds on the model
 
-finder_search runs whole finds with the product window (M = 256) at typical on the channel
-model fitted at the corner (through the model bench's own fit), the sensor model at zero field,
-the transistor kick switches and comparator, and the logic in Icarus, coupled in passes as in the
-transistor bench. The level shifters are ideal there. On transistors they cost three times the
-run time of the rest of the deck, and their few ns are small beside the comparator's delay. A
+finder_search runs whole finds with the product window (M = 256) at typical, slow and fast on the
+channel model fitted at the corner (through the model bench's own fit), the sensor model at zero
+field, the transistor kick switches and comparator, and the logic in Icarus, coupled in passes as
+in the transistor bench. The level shifters are ideal there. On transistors they cost three times
+the run time of the rest of the deck, and their few ns are small beside the comparator's delay. A
 fourth pass reruns the readout with the logic's whole schedule, drive and demclk after done
 included, for 24 nominal periods after done. The bench fails unless its ring edges match the
 find pass's to the picosecond up to the end of the count and C1 - C2 matches within 0.01 fF up
-to done. The three cases ran in parallel in 7 min 10 s of the run above.
+to done. At each corner the three cases ran in parallel in about 6 min of the run above.
 
-| Case | error (Hz) | ring at the count's start (fF) | find (ms) | residual after done (fF) | off quadrature (deg) | decay (ms) |
-|---|---|---|---|---|---|---|
-| resonance 4.9 % below nominal, 30 mV at the comparator | -0.05 | 96.3 | 9.93 | -0.29 | -0.45 | 11.4 |
-| resonance 0.5 % above nominal | -0.08 | 88.6 | 9.41 | -0.39 | -0.62 | 10.8 |
-| resonance 4.9 % above nominal | -0.19 | 78.8 | 9.04 | -1.04 | -1.94 | 10.4 |
+| Case | Corner | error (Hz) | ring at the count's start (fF) | find (ms) | residual after done (fF) | off quadrature (deg) | decay (ms) |
+|---|---|---|---|---|---|---|---|
+| resonance 4.9 % below nominal, 30 mV at the comparator | typical | -0.07 | 102.7 | 9.93 | +0.03 | +0.04 | 11.4 |
+| | slow | -0.06 | 103.0 | 9.93 | -1.22 | -1.74 | 11.5 |
+| | fast | -0.10 | 101.0 | 9.93 | +0.64 | +0.93 | 11.4 |
+| resonance 0.5 % above nominal | typical | -0.06 | 92.6 | 9.41 | -1.05 | -1.60 | 10.8 |
+| | slow | -0.06 | 91.7 | 9.41 | -2.04 | -3.12 | 10.9 |
+| | fast | -0.06 | 92.4 | 9.41 | +0.53 | +0.82 | 10.8 |
+| resonance 4.9 % above nominal | typical | -0.17 | 81.0 | 9.04 | -0.99 | -1.79 | 10.4 |
+| | slow | -0.12 | 79.8 | 9.04 | -2.40 | -4.37 | 10.5 |
+| | fast | -0.06 | 81.4 | 9.04 | -0.04 | -0.06 | 10.4 |
 
 The residual is the demodulated output's mean over the last two drive periods, over the
-model's demodulated gain (1.443 mV/fF, from the model bench's chain deck on the fitted model). The
-ring was 34 fF at done in the case with the largest residual. Taken back to done along the
-measured decay, we estimate that the output is within 1 % of full scale (3.8 fF) at done in every
-case, and within the noise after the demodulator in 10 Hz (237 zF/rtHz, 0.75 fF) at most 4.2 ms
-after done (valid_1pct_ms = 0, valid_noise_ms = 4.25). These times are estimates from the
-residual and the decay, not runs to those instants. Before the restart's advance the same finds
-left 7.6 to 8.6 fF, 13 to 14 degrees off quadrature, and the output would have needed about
-10 ms to fall under 1 % of full scale and 28 ms to fall under the noise.
+model's demodulated gain at the corner (1.444, 2.046 and 0.965 mV/fF at typical, slow and fast,
+from the model bench's chain deck on the fitted model). The restart's advance is fixed in
+reference cycles, and the band limit's phase moves with the passive corners, so the ring lies
+furthest from quadrature at slow. Taken back to done along the measured decay, we estimate that
+the output is within 1 % of full scale (3.8 fF) at done in every case at every corner, and within
+the noise after the demodulator in 10 Hz (237 zF/rtHz, 0.75 fF) at most this long after done:
+
+| Corner | Largest residual (fF) | Ring at done (fF) | Valid to 1 % of full scale, valid_1pct_ms (ms) | Valid to the noise in 10 Hz, valid_noise_ms (ms) |
+|---|---|---|---|---|
+| typical | -1.05 | 40.4 | 0 | 4.4 |
+| slow | -2.40 | 34.7 | 0 | 12.9 |
+| fast | +0.64 | 42.6 | 0 | 0 |
+
+These times are estimates from the residual and the decay, not runs to those instants. Before the
+restart's advance the same finds left 7.6 to 8.6 fF at typical, 13 to 14 degrees off quadrature,
+and the output would have needed about 10 ms to fall under 1 % of full scale and 28 ms to fall
+under the noise.
+
+The model's outputs stop at the core's output range, so the kick drives the model into the same
+limits as the transistors (see Channel model). Before that limit, the model's outputs reached
+about +7 V and -5 V during the kick and its demodulated node about 8 V, and the typical finds
+started on rings of 78.8 to 96.3 fF and left at most 1.04 fF after done.
 
 ### Finder logic through the flow
 
@@ -440,6 +513,8 @@ the ports of the `channel` subcircuit, with the follower outputs bufp and bufn a
   input capacitance set the feedback factor as they do there. An ideal CMFB holds the output
   common mode at vcm. Each side's output current is imax tanh(gm vd / (2 imax)), so the OTA
   saturates at the core's largest output current during a kick and keeps gm at small signal.
+- Each output meets a steep smooth limit at the core's output range, vlow to vhigh: a current
+  of 0.1 mS times a softplus knee 20 mV wide beyond either end, which is nil inside the range.
 - The OTA input noise is a white and a flicker source, and RF carries its thermal noise.
 - Each follower is a gain and a level shift behind its output resistance. The band-limit
   capacitor lies across the two follower outputs, as in the demodulator.
@@ -457,6 +532,7 @@ header and netlists that signoff gives the model bench, and fits every parameter
 | cout (and so the GBW) | core with its follower load | output admittance less RF and CF from fdrive/3 to 3 fdrive |
 | cin | core, inputs driven, outputs held | input current less RF and CF |
 | imax | core, 0.5 V across the inputs each way, drains and CMFB sense held at vcm | half the difference of the drain currents, averaged over both signs |
+| vlow, vhigh | a second core on the same inputs, each drain joined to its feedback net | lowest and highest output, averaged over both signs |
 | white and flicker input noise | core as a unity-gain follower | .noise at fdrive and a decade below |
 | follower gain, shift, rout | buffer, unloaded | .op and .ac at 10 Hz, rout from the real part of the output impedance |
 | low-pass resistor and capacitor | demodulator, crossbar held | one pole fitted to the output impedance |
@@ -476,27 +552,30 @@ estimate.
 
 The bench also puts the kick cell's switches on the inputs of both levels, with the 2 pF stators
 and the sensor at rest, holds kick_p high for 5 us and prints the stator separation,
-kick_separation_v on the model and transistor_kick_separation_v on the transistors. The model's
-outputs have no rails, so during a kick they swing further than the core's and return about 1 uA
-through RF into the stators, which leaves the model's separation about 6 % under the
-transistors'. In the CI run above, imax fits to 1.32 uA a side at typical, and the stators stand
-1.02 V apart on the model against 1.08 V on the transistors. Without the limit the model held
-them 0.30 V apart.
+kick_separation_v on the model and transistor_kick_separation_v on the transistors, and the
+lowest and highest amplifier output and the highest demodulated node during the kick on both
+levels. In the run above the output range fits to 0.017 to 3.179 V at typical and imax to
+1.36 uA a side. During the kick the model's outputs stay within 0.01 to 2.21 V against 0.01 to
+3.24 V on the transistors, and its demodulated node reaches 2.08 V against 1.77 V. The model's
+ideal CMFB still holds the common mode at vcm, so its high output stops below the transistors'.
+The stators stand 1.080 V apart on the model against 1.076 V on the transistors. Without the
+output limit the model's outputs swung past the supply and the model held the stators 1.02 V
+apart, and without the current limit 0.30 V.
 
-At typical the CI run above gives a demodulated output of 1.443 mV/fF on the model against
-1.440 on the transistors (+0.22 %), 157.6 zF/rtHz of model input noise against 157.8 on the
-transistors, and 116.6 dB of dynamic range. The band-limit capacitor fits to 20.1 pF across the
+At typical the run above gives a demodulated output of 1.444 mV/fF on the model against
+1.445 on the transistors (-0.01 %), 157.5 zF/rtHz of model input noise against 157.7 on the
+transistors, and 116.6 dB of dynamic range. The band-limit capacitor fits to 20.2 pF across the
 followers. `make model CORNER=slow` and `CORNER=fast` print the same record at the other
-corners. doc/datasheet.rst tabulates the three corners of the earlier channel, whose band limit
-was 40 pF from each follower to ground.
+corners, and doc/datasheet.rst tabulates all three.
 
 The planted fault tail_mirror_ratio draws the tail-unit diode of the bias generator twice as
-wide. The OTA tail then gets about half its current, the CMFB runs out of range, and the channel's
-outputs leave vcm, so the transistors demodulate almost nothing. The fit, made with the core's
-inputs held at 1.1 V, follows the slip: in the fault's run of the CI run above gm falls from 86.4
-to 48.8 uS, the GBW from 73.7 to 38.3 MHz, en at fdrive rises from 24.7 to 33.6 nV/rtHz and the
-core's output sits 1.0 V above vcm. The model still demodulates 1.44 mV/fF against 3.4e-5 on the
-transistors, and model_agreement catches the fault.
+wide, as a second unit beside xm7 in the schematic and in the layout. The OTA tail then gets about
+half its current, the CMFB runs out of range, and the channel's outputs leave vcm, so the
+transistors demodulate almost nothing. The fit, made with the core's inputs held at 1.1 V, follows
+the slip: in the fault's run of the run above gm falls from 88.9 to 47.7 uS, the GBW from 77.3 to
+35.5 MHz, en at fdrive rises from 24.4 to 33.3 nV/rtHz and the core's output sits 1.45 V above
+vcm. The model still demodulates 1.43 mV/fF against 3.5e-5 on the transistors, and model_agreement
+catches the fault.
 
 ## Layout
 
@@ -533,11 +612,11 @@ The picture is rendered by `make render` (layout/render.py in KLayout) from the 
 
 | Figure | Value | Run |
 |---|---|---|
-| Area (core.area_um2) | 21102 um2 (481 x 44 um) | CI's `signoff run signoff/core.toml` |
-| Extracted wiring capacitance (core.wiring_fF) | 910 fF | CI's `signoff run signoff/core.toml` |
-| DRC, kit's KLayout deck | no error | CI's `signoff run signoff/core.toml` |
-| LVS, Magic and netgen | match | CI's `signoff run signoff/core.toml` |
-| Differential margin of the core alone with the followers and demodulator (core_margin_dm, at least 60 deg) | 91.9, 95.5 and 74.0 deg at typical, slow and fast | CI's `signoff run signoff/core.toml` |
+| Area (core.area_um2) | 21,102 um2 (481 x 44 um) | `signoff run signoff/core.toml` of the run above |
+| Extracted wiring capacitance (core.wiring_fF) | 910 fF | `signoff run signoff/core.toml` of the run above |
+| DRC, kit's KLayout deck | no error | `signoff run signoff/core.toml` of the run above |
+| LVS, Magic and netgen | match | `signoff run signoff/core.toml` of the run above |
+| Differential margin of the core alone with the followers and demodulator (core_margin_dm, at least 60 deg) | 92.5, 95.4 and 74.8 deg at typical, slow and fast | `signoff run signoff/core.toml` of the run above |
 
 signoff/core.toml judges the core alone, with the sensor at rest and 2 pF on each input, the
 followers on the feedback net and the demodulator behind them with its crossbar held
@@ -545,24 +624,98 @@ followers on the feedback net and the demodulator behind them with its crossbar 
 LVS catches it. The CMFB polarity fault of signoff/rhimex.toml swaps the CMFB drains in the
 schematic and in the layout together, because the benches simulate the layout.
 
+### Signal path
+
+The bias generator, the follower and the demodulator are drawn in the same style, each by a short
+Magic script of its own (layout/bias.tcl, layout/buffer.tcl, layout/demod.tcl) followed by the
+same resistor fix. Every inner net that a bench names is labelled on metal (the follower's gate
+net `follower`, the crossbar nodes filterp and filtern, and the demodulator's clock phases), so the
+extracted netlists keep those names and the benches' operating-point hints reach them.
+
+- **Follower.** One follower with its six source units and its 25 kOhm rppd, a leaf with the five
+  ports of circuit/buffer.spice, which the channel places twice and the loop, core_loop and model
+  decks instantiate as it is. The source units sit in one guard ring as a row of eight fingers
+  with a dummy at each end, whose terminals are all on vdd. The follower stands on its side beside
+  them in a well of its own tied to its source, and the rppd strip runs under both.
+- **Bias generator.** The NMOS mirror is a row of w=0.5u l=4u units (xm1a..d, xm2a..b, xm3 and
+  the tail unit xm7) with xm1 and xm2 centred on the axis and a dummy at each end, and the PMOS
+  mirror a row over it with dummies, the w=2u vbp diode kept whole because it is the follower
+  units' own size. The cascode diodes stand at the row ends. Five Metal3 tracks run between the
+  rows.
+- **Demodulator.** A mirror image about its axis, p half against n half. The crossbar is one
+  matched row of NMOS switches and one of PMOS switches at the axis, and the filter nets change
+  sides there. The two rppd lie mirrored 64 um either side of the axis. The cap_cmim are two
+  columns by four rows a half on a 64 um pitch, with alternated plates as in the schematic: in
+  the p half every top plate is on inp or outp and every bottom plate on inn, outn or vss. Each
+  phase path of the non-overlap logic lies under a band-limit plate to ground, which screens it,
+  so every clock net couples into inp and inn, and into filterp and filtern, within 0.11 fF. 72 um2
+  of shapes at the axis crossings and the clock input differ from the mirror image.
+
+Of the demodulator's 50,630 um2 of MIM, 1,458 um2 (2.9 %) lies over its own devices and wiring
+(567 um2 over devices and 1,047 um2 over Metal1 to Metal4, from KLayout on the GDS), which the
+kit's deck allows. Extraction finds 83 fF from each of inp and inn to vss and 172 fF from each of
+outp and outn, about 2 % of the 4 pF to ground and 0.3 % of the low-pass, and the two sides agree
+to 0.1 fF.
+
+Each drawn block has a configuration of kind analog of its own with the three corners of the
+specification and one row on that block alone, judged on its extracted layout at every corner, and
+a planted layout fault that LVS catches:
+
+| Block | Row | Limit | Typical | Slow | Fast | Planted fault, caught by LVS |
+|---|---|---|---|---|---|---|
+| buffer | buffer_gain_inphase, in-phase gain at 28.3 kHz into the band limit, crossbar and low-pass (V/V) | at least 0.785 | 0.827 | 0.824 | 0.829 | vbp_bar_on_dummy: the units' gate bar starts on a dummy and shorts vbp to vdd |
+| bias | bias_unit_ratio, current of a follower source unit over iref/2 | 1.0 to 1.08 | 1.056 | 1.046 | 1.067 | unit_gate: xm2b's gate on vbn instead of iref |
+| demod | demod_gain, demodulated output over the differential amplitude of a 28.3 kHz carrier behind 25 kOhm a side (V/V) | 0.5 to 0.65 | 0.609 | 0.601 | 0.616 | switch_gate: the straight PMOS gates on crossed_b |
+
+The limits follow from the channel's gain budget. The channel must demodulate 0.8 to 2.6 mV/fF from
+a front end of 1.6 to 4.0 mV/fF, so the demodulator must give 0.5 to 0.65 of the crossbar
+amplitude, and with its 2/pi a follower must pass at least 0.8 / (1.6 x 2/pi) = 0.785 in phase.
+Six source units must give the band limit's 3 uA peak at full scale, so a unit needs at least
+0.5 uA, and every current of the channel but iref scales with the unit, so 1.08 keeps the channel
+inside its 20 uA budget. The follower's bench loads it with the 40 pF that the band limit puts on
+each side for a differential signal, and with the 75 kOhm of rppd whose far end carries 8/pi^2 of
+the output, as the chopped demodulated output returns it through the crossbar.
+
+| Block | Box (um) | Area, NAME.area_um2 (um2) | Wiring, NAME.wiring_fF (fF) | Run |
+|---|---|---|---|---|
+| core | 481 x 44 | 21,102 | 910 | `signoff run signoff/core.toml` |
+| bias | 81.9 x 15.9 | 1,301 | 63 | `signoff run signoff/bias.toml` |
+| buffer | 58.2 x 10.2 | 595 | 45 | `signoff run signoff/buffer.toml` |
+| demod | 252.0 x 252.6 | 63,643 | 1,123 | `signoff run signoff/demod.toml` |
+
+Each is DRC clean with the kit's KLayout deck and matches its schematic in netgen in the run
+above. The pictures are rendered by `make render` from the GDS that `make layout` builds.
+
+![Bias layout](doc/bias_layout.png)
+
+![Follower layout](doc/buffer_layout.png)
+
+![Demodulator layout](doc/demod_layout.png)
+
+The two faults of signoff/rhimex.toml that change a drawn block patch its layout script with its
+schematic and rebuild its GDS in their build key, as the CMFB polarity fault does, so the benches
+simulate the slip: demod_phase_swap gives the crossbar's gates the other phase in circuit/demod.spice
+and layout/demod.tcl, and tail_mirror_ratio adds a second unit to the tail diode xm7 in
+circuit/bias.spice and layout/bias.tcl.
+
 ### Area of the whole channel
 
-Only the core and the finder logic are laid out, the core drawn and the logic by the flow. The
-other blocks are given by the sum of their device areas (W times L of every MOS device, rppd,
-rhigh and cap_cmim), which leaves out spacing, guard rings and wiring, so the total is an
-estimate until they are drawn.
+The analog blocks are drawn and the finder logic is laid out by the flow, so their area is the box
+of each layout. The kick switches, the comparator and the level shifters are not drawn yet and are
+given by the sum of their device areas (W times L of every MOS device and resistor body), which
+leaves out spacing, guard rings and wiring, so the total is still an estimate.
 
-| Block | Area (um2) | Source |
-|---|---|---|
-| Core (OTA, CMFB, RF, CF) | 21,102 | drawn |
-| Bias | 40 | device area |
-| Buffers (two) | 204 | device area |
-| Demodulator (band limit 26 pF and low-pass 50 pF of cap_cmim) | 50,866 | device area |
-| Kick switches | 2 | device area |
-| Ring comparator | 712 | device area |
-| Level shifters (six up, one down) | 64 | device area |
-| Finder logic | 21,098 | the flow's core |
-| Readout with its logic, estimate | 94,088 | |
+| Block | Area (um2) | Source | Before drawing (um2) |
+|---|---|---|---|
+| Core (OTA, CMFB, RF, CF) | 21,102 | drawn | 21,102 |
+| Bias | 1,301 | drawn | 40, device area |
+| Buffers (two) | 1,191 | drawn, twice the leaf | 204, device area |
+| Demodulator (band limit 26 pF and low-pass 50 pF of cap_cmim) | 63,643 | drawn | 50,866, device area |
+| Kick switches | 2 | device area | 2 |
+| Ring comparator | 712 | device area | 712 |
+| Level shifters (six up, one down) | 64 | device area | 64 |
+| Finder logic | 21,098 | the flow's core | 21,098 |
+| Readout with its logic, estimate | 109,113 | | 94,088 |
 
 The cap_cmim outside the core is 75.9 pF: 18 pF across the crossbar inputs, 4 pF from each of
 them to ground and 49.9 pF in the low-pass. Before the band limit was moved across the
@@ -570,30 +723,30 @@ followers it was 129.8 pF.
 
 ## Crossings
 
-Each block's shortest bench (loop, frontend, thd, startup, supply and chain) was run once, outside
-CI, at seven crossings of the specification's ranges: slow and hot, fast and cold, fast and hot at
-3.0 V, ss devices with bcs passives at both temperature ends, and ff devices with wcs passives at
-both ends. `make crossings` runs them from crossings/rhimex.toml, which includes the project's
-configuration, and writes doc/crossings.rst, the generated table of every case's figures and
-signoff's verdicts. Each case is one nominal run, so the psrr row, which is judged over mismatch
-samples, is printed there but not judged.
+Each block's shortest bench (loop, frontend, thd, startup, supply and chain), the transistor find
+bench and the supply-sequencing bench were run once, outside CI, at seven crossings of the
+specification's ranges: slow and hot, fast and cold, fast and hot at 3.0 V, ss devices with bcs
+passives at both temperature ends, and ff devices with wcs passives at both ends. `make crossings`
+runs them from crossings/rhimex.toml, which includes the project's configuration, and writes
+doc/crossings.rst, the generated table of every case's figures and signoff's verdicts. Each case is
+one nominal run, so the psrr row, which is judged over mismatch samples, is printed there but not
+judged.
 
-The first run met every row but three cases. The thd bench at fast_cold and one supply sample at
-ff_wcs_cold stopped on a time step at a clock edge, which gear integration with reltol=1e-4 for
-every bench mended. The estimate after the demodulator read 265 zF/rtHz at ss_bcs_hot, which the
-band limit before the crossbar mended. ss_bcs_hot and ff_wcs_cold are corners of
-signoff/rhimex.toml. fast_cold was one too, but CI is kept to five corners on 8 cores, and no
-row is worst there (in the last CI run that held it, every one of its figures lay inside those of
-the other corners). It is now a corner of crossings/rhimex.toml alone, where `make crossings`
-still runs it. In the last `make crossings` run, on the extracted
-core, every binding and own row is met at every case. The stretch row noise_typical is shown
-missed at the hot cases, because `--corner` also applies this typical-only row there.
+The first run of the crossings met every row but three cases. The thd bench at fast_cold and one
+supply sample at ff_wcs_cold stopped on a time step at a clock edge, which gear integration with
+reltol=1e-4 for every bench mended. The estimate after the demodulator read 265 zF/rtHz at
+ss_bcs_hot, which the band limit before the crossbar mended. ss_bcs_hot and ff_wcs_cold are
+corners of signoff/rhimex.toml. fast_cold was one too, but CI is kept to five corners on 8 cores.
+It is a corner of crossings/rhimex.toml alone.
 
-That run predates the mirrored core, the band limit across the followers and the finder, and
-doc/crossings.rst has not been regenerated since. The kick switches, the comparator, the level
-shifters and the finder bench run at ss_bcs_hot and ff_wcs_cold in the configuration, and at
-fast_cold only in design runs, but `make crossings` does not cover the finder or sequencing
-benches yet. signoff/pending keeps this open.
+The last `make crossings CROSSING_JOBS=4` ran on the tree of commit e82134f, with the core, the
+bias generator, the followers and the demodulator extracted and the kick switches, the comparator
+and the level shifters on their schematics, in 37 min. All 56 runs finished, and every binding
+and own row is met at every case. The find bench erred by -0.06 to +0.17 Hz over the seven cases,
+and no logic-driven gate rose above 0.11 uV in the sequencing bench. Two rows are shown missed,
+neither a binding one: the stretch row noise_typical at the hot cases, because `--corner` also
+applies this typical-only row there, and noise_demod_held, open in signoff/pending, at ss_bcs_hot
+(247.0 zF/rtHz) and fast_low_supply (246.0).
 
 ## Use
 
@@ -602,26 +755,35 @@ benches yet. signoff/pending keeps this open.
 | `make` | compiles the sensor and channel models into build/osdi/ |
 | `make bench CORNER=slow` | chain bench: sensor model, whole channel, demodulated output per fF |
 | `make noise CORNER=fast` | front-end bench: .noise converted to zF/rtHz at 28.3 kHz |
-| `make layout` | draws the core, then DRC, LVS and extraction (`signoff run signoff/core.toml`), prints its area and wiring capacitance, and reruns the loop and front-end benches at typical |
-| `make render` | renders doc/core_layout.png from the built GDS |
 | `make finder CORNER=typical` | a whole find on the readout's transistors, the finder logic in Icarus in passes (M = 64) |
+| `make model CORNER=slow` | fits the channel model at the corner, runs the chain on the transistors and on the model, and prints the fitted parameters with the agreement |
+| `make layout` | draws every analog block, then DRC, LVS and extraction of each (`signoff run signoff/NAME.toml` for core, bias, buffer and demod), prints their areas and wiring capacitances, and reruns the loop and front-end benches at typical |
+| `make render` | renders doc/NAME_layout.png of every drawn block from its built GDS |
 | `make finder-cases` | finds on transistors at typical with the resonance 4.7 % below and 4.9 % above nominal, and with the sensor on its orbit at 2.5 T (benches/finder_cases.toml, outside CI) |
 | `make rtl` | the finder's Icarus benches, whole finds around the behavioural model and the reset test, then the logic's cells and flip-flops from yosys |
 | `make flow` | the finder logic through the stock OpenROAD flow (bench finder_flow), then doc/finder_layout.png from its GDS |
-| `make test` | builds the core's GDS, runs the measurement tests, then `signoff run` on each configuration in signoff/, then the open items |
-| `make crossings` | each block's shortest bench at the crossings of the supply, temperature and corner ranges (crossings/rhimex.toml, outside CI), then doc/crossings.rst |
-| `make model CORNER=slow` | fits the channel model at the corner, runs the chain on the transistors and on the model, and prints the fitted parameters with the agreement |
+| `make test` | builds the drawn blocks' GDS, runs the measurement tests, then `signoff run` on each configuration in signoff/, then the open items |
+| `make crossings` | each block's shortest bench, the find bench and the sequencing bench at the crossings of the supply, temperature and corner ranges (crossings/rhimex.toml, outside CI), then doc/crossings.rst |
 | `make model-sweep CORNER=typical` | demodulated output from 1 fF of C1 - C2 to full scale on the model, with three transistor points (model/sweep.toml, outside CI), into build/model/CORNER/sweep.csv |
-| `make datasheet` | the model sweep, both sign-off configurations afresh (the flow and the product-window finds among them), the finder's layout picture, the curve benches of datasheet/rhimex.toml and the model at typical, slow and fast, then doc/datasheet.rst and its plots from datasheet/datasheet.rst.j2 |
+| `make datasheet` | the model sweep, every sign-off configuration afresh (the flow and the product-window finds among them), the layout pictures, the curve benches of datasheet/rhimex.toml and the model at typical, slow and fast, then doc/datasheet.rst and its plots from datasheet/datasheet.rst.j2 |
+
+bench, noise, finder and model run one bench of signoff/rhimex.toml at CORNER with `signoff
+sim`, which prints every figure and judges every row of that bench at CORNER, including rows that
+the configuration judges at other corners only (noise_typical, a typical row, reads "missed" at
+fast). Each target then lists the rows that missed with the reason: a stretch row, a row judged
+at CORNER only because of `--corner`, a row open in signoff/pending, or a row missed where the
+configuration judges it. A missed row leaves make's status alone. The target fails when the run
+itself fails: signoff's account of a failed run, a row with no figure, or a log that ends early.
+The run's output is kept in build/user/CORNER/BENCH.log, and measure/user.py reads it through the
+same reader as the crossings table. None of them is a sign-off: only `signoff run` is.
 
 The project needs ngspice 45, Icarus Verilog 13, OpenVAF, Magic, Netgen, KLayout, Yosys with
 read_slang, OpenROAD with OpenSTA and the OpenROAD flow scripts (ihp-sg13g2 platform) at
 $FLOW_HOME, the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with numpy, scipy, matplotlib, jinja2 and
 pytest (`python3 -m pip install numpy scipy matplotlib jinja2 pytest`), and `signoff`, the sign-off
-tool of the machine image. The last line of
-`signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failure stands in signoff/pending, which `make test` prints. CI runs `.ci/run`, which installs
-the Python packages and calls `make test`.
+tool of the machine image. The last line of `signoff run` is its verdict, and only SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending, which `make test`
+prints. CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 
 ## Open items
 
@@ -630,17 +792,20 @@ test` prints it. signoff/rhimex.toml therefore ends SIGNOFF OPEN, not PASS:
 - finder_idle (at most 1 uA from vddl in normal operation) is missed after three recorded
   attempts, with 2.90 uA as the best figure. The start synchroniser, the counter's two low
   bits, the clock gates and the clock tree see every edge of the 4 MHz reference.
-- psrr_mirror (at least 75 dB at the worst of 30 samples) is missed after three recorded
-  attempts, with 74.6 dB at the worst sample and 101.2 dB without mismatch. The input
-  devices' own gate-to-drain capacitance sets it, not the drawing.
 - noise_demod_held (237 zF/rtHz) is missed after three recorded attempts, with 246.4 as the best
-  figure and about 244 as the floor of this front end and low-pass.
-- doc/crossings.rst predates this design and has not been regenerated.
-- The kick switches, the comparator, the level shifters and the finder and sequencing benches
-  have not been through `make crossings`.
+  figure, 247.0 as built on the drawn blocks and about 244 as the floor of this front end and
+  low-pass.
+psrr_mirror, open before, is met on the drawn blocks (75.5 dB at the worst of the 30 samples),
+because extraction deals the samples afresh. It stands inside the scatter of 30 samples, so a
+later deal may miss it again, and 101.2 dB without mismatch shows that the drawing is not what
+limits it (design failures note, "Supply rejection of the mirrored core over mismatch").
 
-The five planted faults are in tests/faults/: a swap of the demodulator's phases, which the
-channel_typical row catches, a CMFB polarity swap, which the startup row catches, the tail mirror
-slip, which model_agreement catches, a period sum taken from rising edges alone in the finder
-logic, which finder_rtl catches, and the input gate strap of the layout, which LVS catches. The
-design review is kept in doc/design_review.rst and the design failures in doc/failures.rst.
+The eight planted faults are in tests/faults/. In signoff/rhimex.toml: a swap of the
+demodulator's phases in its schematic and layout, which the channel_typical row catches, a CMFB
+polarity swap in the core's schematic and layout, which the startup row catches, the tail mirror
+slip in the bias generator's schematic and layout, which model_agreement catches, and a period sum
+taken from rising edges alone in the finder logic, which finder_rtl catches. In the drawn blocks'
+own configurations, each caught by LVS: the input gate strap of the core, the source units' gate
+bar started on a dummy in the follower, a mirror unit's gate on the wrong diode in the bias
+generator, and a crossbar gate on the wrong phase in the demodulator. The design review is kept in
+doc/design_review.rst and the design failures in doc/failures.rst.
