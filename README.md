@@ -668,8 +668,9 @@ a planted layout fault that LVS catches:
 | demod | demod_gain, demodulated output over the differential amplitude of a 28.3 kHz carrier behind 25 kOhm a side (V/V) | 0.5 to 0.65 | 0.609 | 0.601 | 0.616 | switch_gate: the straight PMOS gates on crossed_b |
 
 The limits follow from the channel's gain budget. The channel must demodulate 0.8 to 2.6 mV/fF from
-a front end of 1.6 to 4.0 mV/fF, so the demodulator must give 0.5 to 0.65 of the crossbar
-amplitude, and with its 2/pi a follower must pass at least 0.8 / (1.6 x 2/pi) = 0.785 in phase.
+a front end of 1.6 to 4.0 mV/fF, so the demodulator must give 0.5 to 0.65 of the amplitude
+behind the followers, and with its 2/pi a follower must pass at least 0.8 / (1.6 x 2/pi) = 0.785
+in phase.
 Six source units must give the band limit's 3 uA peak at full scale, so a unit needs at least
 0.5 uA, and every current of the channel but iref scales with the unit, so 1.08 keeps the channel
 inside its 20 uA budget. The follower's bench loads it with the 40 pF that the band limit puts on
