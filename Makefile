@@ -79,11 +79,21 @@ render: $(PICTURES)
 $(PICTURES): doc/%_layout.png: build/gds/%.gds layout/render.py
 	klayout -zz -r layout/render.py -rd gds=$< -rd png=$@
 
+# Every configuration runs whole at the same time as the others, so the drawn blocks' short runs
+# fill the cores that the channel's long runs leave idle. Each log is printed once all have ended.
+VERDICTS := $(patsubst signoff/%.toml,build/test/%.log,$(CONFIGS))
+
 test: $(OSDI) $(GDS)
 	python3 -m pytest -q tests
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	rm -rf build/test
+	$(MAKE) --no-print-directory -k -j$(words $(CONFIGS)) $(VERDICTS); status=$$?; \
+		for log in $(VERDICTS); do cat $$log; done; exit $$status
 	@echo "Open items (signoff/pending):"
 	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
+
+build/test/%.log: $(OSDI) $(GDS)
+	mkdir -p $(dir $@)
+	signoff run signoff/$*.toml > $@.part 2>&1; status=$$?; mv $@.part $@; exit $$status
 
 # each block's shortest bench at every crossing of the supply, temperature and corner ranges
 crossings: $(OSDI) $(GDS)

@@ -147,12 +147,15 @@ The project's own configuration adds these rows:
 | sequencing_kick_p, _kick_n, _enable, _clk, _drive and _drive_en, highest voltage with vddl absent and then ramped (V) | at most 0.3 | 1.1e-7 | fast | met |
 | finder_gates, failed checks of finder_rtl on the routed netlist | 0 | 0 | typical | met |
 | finder_idle, the logic's vddl current in normal operation (uA) | at most 1 | 2.90 | typical | open |
+| finder_ring, ring at the start of the count on transistors (fF), added after the run above | 50 to 120 | 89.0 to 91.2 | ss_bcs_hot, ff_wcs_cold | met in CI |
 | finder_search_error, worst of the three product-window finds (Hz) | within 1 | -0.17 | typical | met |
 | finder_search_time, longest find (ms) | at most 15 | 9.93 | fast | met |
 | finder_search_ring_min and _ring_max, ring at the start of the count (fF) | 50 to 120 | 79.8 to 103.0 | slow | met |
 | finder_search_residual, demodulated output after done (fF of C1 - C2) | at most 3.8 | 2.40 | slow | met |
 
-The finder_search rows are judged at typical, slow and fast. Each drawn block's own configuration
+The finder_search rows are judged at typical, slow and fast. finder_ring was added after the run
+above and judges the ring_ff that the find bench printed there, 89.0 to 91.2 fF over the five
+corners. Each drawn block's own configuration
 adds one row on that block alone, judged on its extracted layout at typical, slow and fast (see
 Layout). We also keep the gain 5 % inside its limits (1.68 to 3.8 mV/fF), which every corner
 meets with 1.70 to 3.78. All four planted faults of this configuration are caught in the same run,
@@ -627,8 +630,9 @@ schematic and in the layout together, because the benches simulate the layout.
 ### Signal path
 
 The bias generator, the follower and the demodulator are drawn in the same style, each by a short
-Magic script of its own (layout/bias.tcl, layout/buffer.tcl, layout/demod.tcl) followed by the
-same resistor fix. Every inner net that a bench names is labelled on metal (the follower's gate
+Magic script of its own (layout/bias.tcl, layout/buffer.tcl, layout/demod.tcl), which shares the
+painting, placing and track primitives of layout/draw.tcl with the core's, followed by the same
+resistor fix. Every inner net that a bench names is labelled on metal (the follower's gate
 net `follower`, the crossbar nodes filterp and filtern, and the demodulator's clock phases), so the
 extracted netlists keep those names and the benches' operating-point hints reach them.
 
@@ -664,14 +668,13 @@ a planted layout fault that LVS catches:
 | Block | Row | Limit | Typical | Slow | Fast | Planted fault, caught by LVS |
 |---|---|---|---|---|---|---|
 | buffer | buffer_gain_inphase, in-phase gain at 28.3 kHz into the band limit, crossbar and low-pass (V/V) | at least 0.785 | 0.827 | 0.824 | 0.829 | vbp_bar_on_dummy: the units' gate bar starts on a dummy and shorts vbp to vdd |
-| bias | bias_unit_ratio, current of a follower source unit over iref/2 | 1.0 to 1.08 | 1.056 | 1.046 | 1.067 | unit_gate: xm2b's gate on vbn instead of iref |
+| bias | bias_unit_ratio, current of a follower source unit over iref/2 | 1.0 to 1.08 | 1.056 | 1.046 | 1.067 | bias_unit_gate: xm2b's gate on vbn instead of iref |
 | demod | demod_gain, demodulated output over the differential amplitude of a 28.3 kHz carrier behind 25 kOhm a side (V/V) | 0.5 to 0.65 | 0.609 | 0.601 | 0.616 | switch_gate: the straight PMOS gates on crossed_b |
 
 The limits follow from the channel's gain budget. The channel must demodulate 0.8 to 2.6 mV/fF from
 a front end of 1.6 to 4.0 mV/fF, so the demodulator must give 0.5 to 0.65 of the amplitude
 behind the followers, and with its 2/pi a follower must pass at least 0.8 / (1.6 x 2/pi) = 0.785
-in phase.
-Six source units must give the band limit's 3 uA peak at full scale, so a unit needs at least
+in phase. Six source units must give the band limit's 3 uA peak at full scale, so a unit needs at least
 0.5 uA, and every current of the channel but iref scales with the unit, so 1.08 keeps the channel
 inside its 20 uA budget. The follower's bench loads it with the 40 pF that the band limit puts on
 each side for a differential signal, and with the 75 kOhm of rppd whose far end carries 8/pi^2 of
@@ -763,7 +766,7 @@ applies this typical-only row there, and noise_demod_held, open in signoff/pendi
 | `make finder-cases` | finds on transistors at typical with the resonance 4.7 % below and 4.9 % above nominal, and with the sensor on its orbit at 2.5 T (benches/finder_cases.toml, outside CI) |
 | `make rtl` | the finder's Icarus benches, whole finds around the behavioural model and the reset test, then the logic's cells and flip-flops from yosys |
 | `make flow` | the finder logic through the stock OpenROAD flow (bench finder_flow), then doc/finder_layout.png from its GDS |
-| `make test` | builds the drawn blocks' GDS, runs the measurement tests, then `signoff run` on each configuration in signoff/, then the open items |
+| `make test` | builds the drawn blocks' GDS, runs the measurement tests, then `signoff run` on every configuration in signoff/ at once, prints each run's log in turn (build/test/NAME.log), then the open items |
 | `make crossings` | each block's shortest bench, the find bench and the sequencing bench at the crossings of the supply, temperature and corner ranges (crossings/rhimex.toml, outside CI), then doc/crossings.rst |
 | `make model-sweep CORNER=typical` | demodulated output from 1 fF of C1 - C2 to full scale on the model, with three transistor points (model/sweep.toml, outside CI), into build/model/CORNER/sweep.csv |
 | `make datasheet` | the model sweep, every sign-off configuration afresh (the flow and the product-window finds among them), the layout pictures, the curve benches of datasheet/rhimex.toml and the model at typical, slow and fast, then doc/datasheet.rst and its plots from datasheet/datasheet.rst.j2 |
