@@ -579,3 +579,17 @@ needed either. The benches now hint the demodulator's labelled clock nets at the
 low (clock_b, straight, straight_nor, straight_late, the pull-up nodes and crossed_b high, the
 others low), and gmin stepping no longer fails in any sample of either bench. The figures did
 not move: the offset's 3 sigma stayed at -4.9 to +4.6 mV and the worst PSRR at 75.5 dB.
+
+CI time with the finds at three corners
+---------------------------------------
+
+The first whole CI run on the drawn blocks took 29 min 45 s on 8 cores, at the edge of the
+30 minutes that CI aims at. The finds on the channel model at slow and fast add about 40 minutes
+of core time, and signoff starts the runs of the specification's rows first, so the short benches
+took the cores for the first 8 minutes and the find benches, the flow and the last finds on the
+model ended the run with half the cores idle. Rows of the long benches included ahead of the
+limits file did not move them, because signoff merges the specification's rows first whatever the
+include order. make test now runs every configuration at the same time, so that the four drawn
+blocks' own runs share the cores with the channel's instead of running before it. The next whole
+CI run took 29 min 26 s, still within 34 s of the aim, because the channel's own runs take about
+200 minutes of core time, so the margin stays open until the find benches cost less.
