@@ -7,18 +7,6 @@ begin bias
 set trackorder {iref vcp vbn vcn vbp}
 set prow_bottom [expr {[tracks $trackorder 2.0 0.8] + 2.4}]
 
-proc drop_m4 {net x y} {
-    global track
-    via via1 $x $y
-    via via2 $x $y
-    via via3 $x $y
-    rect m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.65}]
-    rect m3 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.65}]
-    vwire m4 $x $y $track($net)
-    via via3 $x $track($net)
-    land $net $x
-}
-
 # MOS DEVICES
 # The generator centres a one-finger device on its origin with a Metal1 stripe on each
 # diffusion, gate bars above and below and a guard ring. Its own vias are left off.

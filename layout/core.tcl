@@ -23,19 +23,6 @@ array set twin {
 set channel_top [tracks $trackorder 1.6 0.8]
 set prow_bottom [expr {$channel_top + 2.4}]
 
-proc drop_m4 {net x y} {
-    global track
-    set name [slot $net]
-    via via1 $x $y
-    via via2 $x $y
-    via via3 $x $y
-    rect m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.65}]
-    rect m3 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.65}]
-    vwire m4 $x $y $track($name)
-    via via3 $x $track($name)
-    land $name $x
-}
-
 proc m4_to_track {net x y} {
     global track
     set name [slot $net]

@@ -35,22 +35,6 @@ set nrow_top 9.4
 set channel_top [tracks $trackorder 11.4 0.8]
 set prow_bottom [expr {$channel_top + 2.4}]
 
-# The Metal2 and Metal3 pads reach up by default, or down (stub -1) below a gate bar.
-proc drop_m4 {net x y {stub 1} {first via1}} {
-    global track
-    set name [slot $net]
-    if {$first ne ""} { via $first $x $y }
-    via via2 $x $y
-    via via3 $x $y
-    set far [expr {$y + $stub * 0.65}]
-    set near [expr {$y - $stub * 0.15}]
-    rect m2 [expr {$x - 0.1}] $near [expr {$x + 0.1}] $far
-    rect m3 [expr {$x - 0.1}] $near [expr {$x + 0.1}] $far
-    vwire m4 $x $y $track($name)
-    via via3 $x $track($name)
-    land $name $x
-}
-
 # MOS DEVICES
 # The generator centres a device on its origin, with fingers at a pitch of l + 0.38, Metal1
 # on every diffusion stripe, gate bars above and below and a guard ring. Its own vias are

@@ -113,6 +113,23 @@ proc rise_m2 {net x y} {
     land $name $x
 }
 
+# A PMOS terminal drops to its track on Metal4. The Metal2 and Metal3 pads reach up by default,
+# or down (stub -1) below a gate bar, and first names the via from the terminal (none: "").
+proc drop_m4 {net x y {stub 1} {first via1}} {
+    global track
+    set name [slot $net]
+    if {$first ne ""} { via $first $x $y }
+    via via2 $x $y
+    via via3 $x $y
+    set far [expr {$y + $stub * 0.65}]
+    set near [expr {$y - $stub * 0.15}]
+    rect m2 [expr {$x - 0.1}] $near [expr {$x + 0.1}] $far
+    rect m3 [expr {$x - 0.1}] $near [expr {$x + 0.1}] $far
+    vwire m4 $x $y $track($name)
+    via via3 $x $track($name)
+    land $name $x
+}
+
 # Two twin nets change sides on the axis. The upper track's net zigzags down to the lower track
 # of the n half on Metal3, and the other net passes under it on Metal2.
 proc cross {upper lower} {
@@ -134,8 +151,7 @@ proc cross {upper lower} {
 }
 
 # A device terminal at x, whose diffusion stripe or gate bar ends arm from the device's centre
-# cy, to its rail, or to its track: up on Metal2 from an NMOS, down on Metal4 from a PMOS. The
-# script's own drop_m4 takes the PMOS terminals.
+# cy, to its rail, or to its track: up on Metal2 from an NMOS, down on Metal4 from a PMOS.
 proc connect {type terminal net x cy arm} {
     global rail
     set toward_channel [expr {$net ne "vss" && $net ne "vdd"}]
