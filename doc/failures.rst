@@ -542,7 +542,7 @@ Drawn bias generator
   size of the followers' own units.
 - The NMOS mirror is now drawn in units of w=0.5u l=4u, so xm2 mirrors exactly half of xm1,
   about 3.4 % more than the single w=1u device did beside a w=2u one. Every bias current rises
-  with it, and the channel's supply current at typical went from 18.90 to 19.48 uA, inside the
+  with it, and the channel's vdd current at typical went from 18.90 to 19.48 uA, inside the
   20 uA budget.
 - The vdd rail, placed for w=1u devices, overlapped the top gate bar of the w=2u diode and
   shorted vbp to vdd in LVS. The rail moved up to 4.3 um above the row.

@@ -116,7 +116,7 @@ passives, 3.6 V, -40 C).
 | offset, 3 sigma of 30 samples (mV) | within 30 | -4.9 to +4.6 | | | | |
 | psrr, worst of 30 samples, stretch (dB) | at least 60 | 75.5 | | | | |
 | supply_current, readout with the finder idle (uA) | at most 40 | 19.5 | | | | |
-| supply_budget, stretch (uA) | at most 20 | 19.5 | | | | |
+| supply_budget, stretch, vdd alone (uA) | at most 20 | 19.5 | | | | |
 | channel_typical (mV/fF) | 0.8 to 2.6 | 1.45 | | | | |
 | channel (mV/fF) | 0.8 to 2.6 | 1.45 | 2.04 | 0.96 | 0.95 | 2.08 |
 | startup (us from the start of the ramp) | at most 200 | 9.7 | 9.9 | 10.3 | 9.7 | 9.8 |
@@ -129,6 +129,9 @@ passives, 3.6 V, -40 C).
 | finder_slack_slow, worst slack after routing, slow library, 5 % derate (ns) | at least 0 | 0.32 | | | | |
 | finder_slack_fast, the same at the fast library (ns) | at least 0 | 0.10 | | | | |
 | finder_route, violations after detailed routing | 0 | 0 | | | | |
+
+The supply_budget row counts vdd alone: with the logic's 2.90 uA from vddl in normal operation the
+readout draws 22.4 uA, over the 20 uA budget.
 
 The project's own configuration adds these rows:
 
@@ -223,9 +226,12 @@ Notes on these figures:
 - The noise after the demodulator is an estimate from .noise of the linear front end, because
   ngspice has no periodic noise analysis and its devices are silent in transient. It folds the
   noise at the crossbar input over every odd harmonic up to the 199th, weighted 1/k, and fails
-  unless the tail past the last one is under 1 %. The low-pass resistors' noise is added at
-  baseband with the demodulated gain from a short clocked transient. It meets 250 zF/rtHz by
-  1.7 % at fast and by 1.2 % at ss_bcs_hot, and misses the 237 that noise_demod_held asks.
+  unless the tail past the last one is under 1 %. Its carrier part is referred to the rms of
+  C1 - C2, as the noise row is, so an ideal demodulator would leave the front-end figure unchanged.
+  Referred to the peak amplitude of C1 - C2, the unit of demod_gain_mv_per_ff, that part is sqrt 2
+  larger. The low-pass resistors' noise is added at baseband with the demodulated gain from a
+  short clocked transient. It meets 250 zF/rtHz by 1.7 % at fast and by 1.2 % at ss_bcs_hot, and
+  misses the 237 that noise_demod_held asks.
 - Each follower drives the crossbar through 25 kOhm of rppd. The band limit is 18 pF across the
   crossbar inputs with 4 pF from each of them to ground, one differential pole near 90 kHz, so
   the amplifier noise near the loop crossover does not fold down with the carrier harmonics.
@@ -675,10 +681,10 @@ The limits follow from the channel's gain budget. The channel must demodulate 0.
 a front end of 1.6 to 4.0 mV/fF, so the demodulator must give 0.5 to 0.65 of the amplitude
 behind the followers, and with its 2/pi a follower must pass at least 0.8 / (1.6 x 2/pi) = 0.785
 in phase. Six source units must give the band limit's 3 uA peak at full scale, so a unit needs at least
-0.5 uA, and every current of the channel but iref scales with the unit, so 1.08 keeps the channel
-inside its 20 uA budget. The follower's bench loads it with the 40 pF that the band limit puts on
-each side for a differential signal, and with the 75 kOhm of rppd whose far end carries 8/pi^2 of
-the output, as the chopped demodulated output returns it through the crossbar.
+0.5 uA, and every current of the channel but iref scales with the unit, so 1.08 keeps the channel's
+vdd current inside its 20 uA budget. The follower's bench loads it with the 40 pF that the band
+limit puts on each side for a differential signal, and with the 75 kOhm of rppd whose far end
+carries 8/pi^2 of the output, as the chopped demodulated output returns it through the crossbar.
 
 | Block | Box (um) | Area, NAME.area_um2 (um2) | Wiring, NAME.wiring_fF (fF) | Run |
 |---|---|---|---|---|
