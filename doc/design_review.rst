@@ -370,8 +370,8 @@ circuits as built. Five faults were shown.
      - frontend bench (follower_level_p_mv and _n_mv at every corner); loop, core_loop and the
        model decks on the drawn leaf
    * - 28
-     - The results tables called supply_budget met on vdd alone, 22.4 uA with vddl, and left
-       noise_demod's reference unstated, sqrt 2 apart per peak fF.
+     - The results tables called supply_budget met on vdd alone (22.4 uA with vddl), and left
+       unstated that noise_demod is per rms fF, sqrt 2 under a reading per peak fF.
      - Low
      - Both documents qualify the row and state the reference.
      - results tables; noise notes
